@@ -1,0 +1,155 @@
+track error of the sampling path
+
+.param vcm=1.0 amp=0.125 fin=96.875e6
+
+* supply and clock
+VDD vdd 0 {vdd}
+VCLK clks 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+RCLK clks clk 50
+
+* conversion mode, calibration controls low
+XCG clk 0 0 0 phis phisb phim phimb phik phikb phic vdd 0 clock_gen
+
+* input tone, 31 cycles in 64 samples, from 50 ohm
+VSP inps 0 sin({vcm} {amp} {fin})
+VSN inns 0 sin({vcm} {-amp} {fin})
+RSP inps inp 50
+RSN inns inn 50
+
+* main switches and hold capacitors (1.2 pF kit MIM)
+XSWP inp holdp phim phimb vdd 0 bootstrap_switch
+XSWN inn holdn phim phimb vdd 0 bootstrap_switch
+XCHP holdp 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCHN holdn 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+
+* comparators on the hold nodes, references from their own samplers at VCM
+XRP1 vcm rp1 phis phisb vdd 0 ref_sampler
+XRN1 vcm rn1 phis phisb vdd 0 ref_sampler
+XC1 holdp holdn rp1 rn1 phic q1 qb1 vdd 0 comparator
+CQ1 q1 0 20f
+XRP2 vcm rp2 phis phisb vdd 0 ref_sampler
+XRN2 vcm rn2 phis phisb vdd 0 ref_sampler
+XC2 holdp holdn rp2 rn2 phic q2 qb2 vdd 0 comparator
+CQ2 q2 0 20f
+XRP3 vcm rp3 phis phisb vdd 0 ref_sampler
+XRN3 vcm rn3 phis phisb vdd 0 ref_sampler
+XC3 holdp holdn rp3 rn3 phic q3 qb3 vdd 0 comparator
+CQ3 q3 0 20f
+XRP4 vcm rp4 phis phisb vdd 0 ref_sampler
+XRN4 vcm rn4 phis phisb vdd 0 ref_sampler
+XC4 holdp holdn rp4 rn4 phic q4 qb4 vdd 0 comparator
+CQ4 q4 0 20f
+XRP5 vcm rp5 phis phisb vdd 0 ref_sampler
+XRN5 vcm rn5 phis phisb vdd 0 ref_sampler
+XC5 holdp holdn rp5 rn5 phic q5 qb5 vdd 0 comparator
+CQ5 q5 0 20f
+XRP6 vcm rp6 phis phisb vdd 0 ref_sampler
+XRN6 vcm rn6 phis phisb vdd 0 ref_sampler
+XC6 holdp holdn rp6 rn6 phic q6 qb6 vdd 0 comparator
+CQ6 q6 0 20f
+XRP7 vcm rp7 phis phisb vdd 0 ref_sampler
+XRN7 vcm rn7 phis phisb vdd 0 ref_sampler
+XC7 holdp holdn rp7 rn7 phic q7 qb7 vdd 0 comparator
+CQ7 q7 0 20f
+XRP8 vcm rp8 phis phisb vdd 0 ref_sampler
+XRN8 vcm rn8 phis phisb vdd 0 ref_sampler
+XC8 holdp holdn rp8 rn8 phic q8 qb8 vdd 0 comparator
+CQ8 q8 0 20f
+XRP9 vcm rp9 phis phisb vdd 0 ref_sampler
+XRN9 vcm rn9 phis phisb vdd 0 ref_sampler
+XC9 holdp holdn rp9 rn9 phic q9 qb9 vdd 0 comparator
+CQ9 q9 0 20f
+XRP10 vcm rp10 phis phisb vdd 0 ref_sampler
+XRN10 vcm rn10 phis phisb vdd 0 ref_sampler
+XC10 holdp holdn rp10 rn10 phic q10 qb10 vdd 0 comparator
+CQ10 q10 0 20f
+XRP11 vcm rp11 phis phisb vdd 0 ref_sampler
+XRN11 vcm rn11 phis phisb vdd 0 ref_sampler
+XC11 holdp holdn rp11 rn11 phic q11 qb11 vdd 0 comparator
+CQ11 q11 0 20f
+XRP12 vcm rp12 phis phisb vdd 0 ref_sampler
+XRN12 vcm rn12 phis phisb vdd 0 ref_sampler
+XC12 holdp holdn rp12 rn12 phic q12 qb12 vdd 0 comparator
+CQ12 q12 0 20f
+XRP13 vcm rp13 phis phisb vdd 0 ref_sampler
+XRN13 vcm rn13 phis phisb vdd 0 ref_sampler
+XC13 holdp holdn rp13 rn13 phic q13 qb13 vdd 0 comparator
+CQ13 q13 0 20f
+XRP14 vcm rp14 phis phisb vdd 0 ref_sampler
+XRN14 vcm rn14 phis phisb vdd 0 ref_sampler
+XC14 holdp holdn rp14 rn14 phic q14 qb14 vdd 0 comparator
+CQ14 q14 0 20f
+XRP15 vcm rp15 phis phisb vdd 0 ref_sampler
+XRN15 vcm rn15 phis phisb vdd 0 ref_sampler
+XC15 holdp holdn rp15 rn15 phic q15 qb15 vdd 0 comparator
+CQ15 q15 0 20f
+
+* replica pair, off in conversion, on calibration multiplexer nodes
+VCM vcm 0 {vcm}
+RCALP vcm calp 1k
+RCALN vcm caln 1k
+CCALP calp 0 30f
+CCALN caln 0 30f
+XKP calp holdp phik phikb vdd 0 bootstrap_switch
+XKN caln holdn phik phikb vdd 0 bootstrap_switch
+
+
+* estimated wire loads
+CWM phim 0 30f
+CWMB phimb 0 30f
+CWK phik 0 30f
+CWKB phikb 0 30f
+CWS phis 0 100f
+CWSB phisb 0 100f
+CWC phic 0 100f
+
+.control
+set num_threads=1
+save v(vdd) v(holdp) v(holdn) v(phic)
+tran 5p 339n 0 10p
+
+* sample the held difference at each PHI_C rise after four settling cycles
+let held = v(holdp) - v(holdn)
+meas tran vsup find v(vdd) at=1n
+let half = vsup / 2
+let samples = 64
+let y = vector(samples)
+let k = 0
+let missing = 0
+while k < samples
+  let n = k + 5
+  let yv = -999
+  meas tran yv find held when v(phic)=$&half rise=$&n
+  if yv < -900
+    let missing = missing + 1
+  end
+  let y[k] = yv
+  let k = k + 1
+end
+
+* fit gain, offset and a fixed delay at the tone frequency
+* The record is coherent (31 cycles in 64 samples), so sine and cosine are orthogonal
+* over it and the least-squares fit reduces to one DFT bin and the mean. The delay is
+* removed with the gain because the source value at the CLK edge differs from the
+* switch's own sampling instant by the clock path and the track bandwidth, both fixed
+* for one tone. What remains is the signal-dependent error of the sampling path.
+let w = 2 * pi * 96.875e6
+let tk = 2.525e-9 + (vector(samples) + 4) * 5e-9
+let sn = sin(w * tk)
+let cs = cos(w * tk)
+let c0 = mean(y)
+let a = 2 * mean(y * sn)
+let b = 2 * mean(y * cs)
+let fit = c0 + a * sn + b * cs
+let lsb = 0.03125
+let err = vecmax(abs(y - fit)) / lsb
+let gain = sqrt(a * a + b * b) / 0.25
+let delay = atan(-b / a) / w * 1e12
+let offset = c0 * 1e3
+echo "track_error_lsb = $&err"
+echo "track_gain = $&gain"
+echo "track_delay_ps = $&delay"
+echo "track_offset_mv = $&offset"
+echo "track_missing_samples = $&missing"
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification alone. Each
+finding below is a failing case that the reviewers worked by hand, with the fix
+now in the design and the bench or test that covers it. A second reading of the
+plan added the cases R2-1 to R2-3. The status column says what CI runs today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 30 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - DR-01
+     - A trim split between the two sides moved the reference common mode by half a step, so odd and even trim steps differed and the first-flip DNL reached 0.29 to 0.43 LSB.
+     - serious
+     - Taps are spaced LSB/8 and both sides move together, so REFP_k + REFN_k is 2 VCM at every code. The selectors are 11:1 on each side.
+     - cm bench, two adjacent codes at comparators 1, 8 and 15 (STATUS_CM)
+   * - DR-02
+     - The four-input comparator turns a 10 mV input common-mode error into up to 0.6 LSB at comparator 15, far above the plan's budget.
+     - serious
+     - The sensitivity is measured and stated as an input common-mode tolerance, and INL is taken against the end-point line.
+     - cm bench (STATUS_CM), model common-mode term (not built)
+   * - DR-03
+     - Fifteen input gates divide the floating hold node by about 15% when they fire, while the ladder re-drives the reference gates, so comparators 1 and 15 spend most of their trim range on it.
+     - serious
+     - Each reference gate sits on its own sampled capacitor CR of CH/15 (ref_sampler), isolated while the comparators fire, so both inputs see the same division.
+     - slice bench, nominal-code offset of comparators 14 and 15 (STATUS_SLICE)
+   * - DR-04
+     - At comparator 15 the other fourteen comparators kick the hold node one way by about 7.7 mV, and a bench at the centre comparator would see the benign case.
+     - serious
+     - The kick repeats between calibration and conversion and is calibrated. Decision time is taken at comparator 15 with all fifteen comparators on the hold node, from its own trip point.
+     - decision bench (STATUS_DECISION), slice bench (STATUS_SLICE)
+   * - DR-05
+     - The replica switch's charge goes into the taps next to the comparator under calibration just before it fires.
+     - serious
+     - The replica pair opens four cycles before the comparators fire (N_SETTLE = 8).
+     - calpath bench (not built)
+   * - DR-06
+     - About 90 flip-flops clocked while idle and registered one-hot select lines draw several times the logic's power line.
+     - serious
+     - The logic gates its own clock while idle and decodes binary codes with gates.
+     - flow bench idle power (not built)
+   * - DR-07
+     - The agreement row compared the slice's best-code residual with the model's first-flip residual.
+     - serious
+     - The model bench applies the first-flip search to the extracted slice and to the model alike.
+     - model bench agreement (not built)
+   * - DR-08
+     - Kind models has no DRC, LVS or extraction check for the drawn core.
+     - serious
+     - The core gets a second configuration of kind analog when it is drawn.
+     - core configuration (not built)
+   * - DR-09
+     - D was marked valid while the ladder still carried the old range, and a range change during a search was undefined.
+     - moderate
+     - BUSY is high from reset and from every synchronised change, a change restarts the wait, and the synchroniser has a reset value.
+     - logic bench (not built)
+   * - DR-10
+     - With the previous sample still on the hold capacitor, the boosted gate-to-channel voltage exceeds 1.95 V at ff for a boost ratio of 0.89 or more.
+     - moderate
+     - The boost ratio is held at or below 0.84 at ff and Ron is checked again at ss.
+     - stress bench (STATUS_STRESS)
+   * - DR-11
+     - N_SETTLE was defined two ways, one cycle apart.
+     - moderate
+     - One definition, 8 cycles a decision with four of tracking and 64 cycles for a new comparator.
+     - logic bench (not built)
+   * - DR-12
+     - Four 0.02 LSB error terms give a 95th-percentile DNL of 0.305 LSB.
+     - moderate
+     - The terms are sigmas whose root-sum-square is at most 0.03 LSB.
+     - model bench DNL (not built)
+   * - DR-13
+     - The plan's run-time ceilings summed past the CI budget.
+     - moderate
+     - Per-run ceilings, threshold searches by bisection inside one ngspice run, each bench timed at the slow corner.
+     - CI log, bench times (STATUS_TIMES)
+   * - DR-14
+     - The SNDR row took a 95th percentile where the specification gives a plain minimum.
+     - moderate
+     - The figure is the lowest SNDR of the 200 draws.
+     - model bench SNDR (not built)
+   * - R2-1
+     - A sampling path that leaves 3 to 8% of each step untracked distorts a 97 MHz tone by about 1 LSB, yet passes the slow ramp, the start-up and the stress rows, and the model has no term for it.
+     - serious
+     - A transistor bench drives the loaded sampling path with a full-scale tone near 97 MHz at every corner and holds the per-sample error to 0.05 LSB. The model will take that error.
+     - track bench (STATUS_TRACK), model term (not built)
+   * - R2-2
+     - The bit order of SELN was undefined, so the logic and the selector could disagree and every code would move only the reference common mode. Code 0 hides it.
+     - serious
+     - Bit i of both buses is trim code i - 5, so SELN[k][10] selects T(-4(k-8)-5). The top wires each selector in that order.
+     - trim preset test at codes -5, 0 and +5 (STATUS_BITORDER), transistor bench from RTL select lines (not built)
+   * - R2-3
+     - Comparators still waiting for calibration at code -5 decide differently from conversion, so the kickback that comparator 1 is trimmed against never occurs in use.
+     - moderate
+     - Every code is set to 0 at the start of a search and only the comparator under search steps from -5.
+     - logic bench and calpath at comparator 1 (not built)

@@ -1,0 +1,1 @@
+"""gazflash measurement and analysis code."""

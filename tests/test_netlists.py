@@ -1,0 +1,97 @@
+"""Generated top and preset netlists"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import make_top  # noqa: E402
+import trim_preset  # noqa: E402
+
+
+def instances(text):
+    """{instance name: its nodes and subcircuit, continuation lines joined}"""
+    joined = re.sub(r"\n\+", " ", text)
+    return {words[0]: words[1:] for words in (line.split() for line in joined.splitlines()) if words and words[0][0] in "Xx"}
+
+
+def test_committed_top_is_generated(tmp_path):
+    print("regenerating the top netlist")
+    out = tmp_path / "top.spice"
+    subprocess.run([sys.executable, str(ROOT / "tools/make_top.py"), str(out)], check=True)
+    assert out.read_text() == (ROOT / "cells/gazflash_analog.spice").read_text()
+
+
+@pytest.mark.parametrize("name, arguments", [
+    ("preset_nominal", ["--codes", "0"]),
+    ("preset_calibration", ["--name", "gazflash_calpreset", "--calibration"]),
+])
+def test_committed_preset_is_generated(tmp_path, name, arguments):
+    print(f"regenerating {name}")
+    out = tmp_path / "preset.spice"
+    subprocess.run([sys.executable, str(ROOT / "tools/trim_preset.py"), str(out), *arguments], check=True)
+    assert out.read_text() == (ROOT / f"benches/{name}.spice").read_text()
+
+
+@pytest.mark.parametrize("k", [1, 8, 14, 15])
+@pytest.mark.parametrize("code", [-5, 0, 5])
+def test_select_bit_is_trim_code(k, code):
+    print(f"comparator {k}, code {code}")
+    parts = instances(make_top.netlist())
+    bit = code + 5
+    positive, negative = parts[f"XSP{k}"], parts[f"XSN{k}"]
+    assert positive[bit] == make_top.tap(4 * (k - 8) + code)
+    assert negative[bit] == make_top.tap(-4 * (k - 8) - code)
+    assert positive[12 + bit] == f"SELP_{k}_{bit}"
+    assert negative[12 + bit] == f"SELN_{k}_{bit}"
+
+
+def test_threshold_taps_are_symmetric():
+    print("checking REFP_k + REFN_k = 2 VCM at every code")
+    parts = instances(make_top.netlist())
+
+    def index(name):
+        return 0 if name == "T0" else int(name[2:]) * (1 if name.startswith("TP") else -1)
+
+    for k in range(1, 16):
+        for bit in range(11):
+            assert index(parts[f"XSP{k}"][bit]) + index(parts[f"XSN{k}"][bit]) == 0
+            assert index(parts[f"XSP{k}"][bit]) - index(parts[f"XSN{k}"][bit]) == 8 * (k - 8) + 2 * (bit - 5)
+
+
+def test_preset_drives_one_bit_per_selector():
+    print("decoding a preset with codes -5..+5 and back")
+    codes = [-5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 0, -5, 5, 1]
+    text = trim_preset.preset("probe", codes)
+    nodes = dict(zip(make_top.ports(), instances(text)["XANA"]))
+    for k, code in enumerate(codes, start=1):
+        for side in ("SELP", "SELN"):
+            high = [bit for bit in range(11) if nodes[f"{side}_{k}_{bit}"] == trim_preset.HIGH]
+            low = [bit for bit in range(11) if nodes[f"{side}B_{k}_{bit}"] == trim_preset.LOW]
+            assert high == low == [code + 5]
+    assert all(nodes[f"CALSEL{k}"] == trim_preset.LOW and nodes[f"CALSELB{k}"] == trim_preset.HIGH for k in range(1, 16))
+    assert nodes["CAL_EN"] == nodes["CAL_FIRE"] == nodes["CAL_TRACK"] == trim_preset.LOW
+
+
+@pytest.mark.parametrize("text", ["6", "0,0", "x", "-6"])
+def test_bad_codes_fail(text):
+    with pytest.raises(ValueError):
+        trim_preset.parse_codes(text)
+
+
+def test_tap_outside_ladder_fails():
+    with pytest.raises(ValueError):
+        make_top.tap(34)
+
+
+def test_no_line_repeats_the_supply_parameter():
+    print("counting uses of vdd on one line")
+    for path in [ROOT / "cells/gazflash_analog.spice", ROOT / "benches/preset_nominal.spice", ROOT / "benches/preset_calibration.spice"]:
+        joined = re.sub(r"\n\+", " ", path.read_text())
+        worst = max(len(re.findall(r"(?i)(?<![\w.])vdd(?![\w.])", line)) for line in joined.splitlines())
+        assert worst < 50, f"{path.name} uses vdd {worst} times on one line"

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a design failure met while building gazflash, with its cause and the fix that is now in the design.
+
+## Transmission gates off at mid-rail in the slow corner
+A regular-Vt transmission gate of 1 um devices measured 180 kohm at 1.0 V and 350 kohm at 0.9 V at ss, 1.71 V and -40 C, against about 19 kohm at tt. Both halves lose their drive near 1 V, because the nfet's body effect and the cold threshold leave it almost off while the pfet has only 0.9 to 1.0 V of gate drive. The reference taps and the hold node all sit within 0.26 V of VCM = 1.0 V, so every selector, the calibration multiplexers and switch S would have failed to settle in the tracking window.
+Fix: tg_switch and ref_sampler use the kit's low-Vt pair (nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 2/0.35), which measured 17 kohm um at worst at ss, -40 C. The same cause set the range switches to a regular pfet at REFP and a low-Vt nfet at REFN, each where it has about 1 V of drive.
+
+## Select lines floating in the first whole-converter run
+The first ramp ran about a hundred times slower than planned and reported a singular matrix at the preset wrapper's supply node. ngspice replaces a node token that has the name of a .param (here vdd) with the parameter after about a hundred uses on one instance line, so the wrapper that ties 346 select and calibration inputs high left most of them floating.
+Fix: the preset wrapper names its rails VPWR and VGND. A test counts the uses of vdd on any one line of the generated netlists.
+
+## Comparator energy over its line
+The first comparator, with 6/0.5 input devices, an 8 um tail and 2 um cross-coupled pfets, took 0.298 pJ a decision at tt against the 0.25 pJ line. Most of it charged drain and gate capacitance that the offset and speed did not need.
+Fix: the input devices went to 4/0.75 at the same gate area (so the same offset), the tail to 4 um, the pfet pair to 1 um, the latch pull-ups to 2 um and the output reset devices to 0.6 um. The comparator bench now reads 0.253 pJ at tt with Q toggling on every decision.
+
+## Mismatch estimate three times too high for the pfets
+The sizing script first scaled the pfet threshold mismatch with the device's geometry factor, which the kit's model applies to the nfet alone. Its pfet offset estimate came out about three times the simulated one.
+Fix: the script applies the factor only where the model does.
+
+## Boost capacitor bottom plate below ground
+At the start of tracking the bottom plate of the boost capacitor dropped to about -0.5 V, which put 2.4 V across the devices on node P at ff. The plate floated between PHIB falling and the input switch turning on, while the gate charge was drawn through the capacitor.
+Fix: a self-timed keeper holds the plate, the top-plate switch is slower and the input switch is wider.
+
+## Gate pull-down cascode at 2.0 V
+The cascode of the gate pull-down carried 2.01 V drain to source through the whole tracking phase at ss, because its source node settled at VDD minus a threshold.
+Fix: a pfet pulls that node to VDD while tracking. It also precharges the gate, which raised the boost ratio, so the boost capacitor went from 12 x 12 um to 10 x 10 um to keep the ratio at 0.81 at ff.
+
+## Clock edges overshooting the rails
+Clock edges coupled 40 to 70 mV of overshoot onto the switch's internal nodes, against 60 mV of room between 1.89 V and the 1.95 V limit at ff.
+Fix: a narrow pull-up on P, small MOS capacitors on BL, P and Y, and a pull-down sized to match the cascode. The stress bench reads 1.937 V at ff with the planned 30 fF of wire on PHI_M and PHI_MB, so less wire there would cost margin.
+
+## Slice bench without the other comparators
+A slice bench with only comparators 14 and 15 on the hold nodes put comparator 15 about 30 mV below its tap difference, while the full converter puts it 15 to 27 mV above. CR is CH/15 so that fifteen gates divide the hold node as one gate divides CR, and that balance holds only with all fifteen comparators present.
+Fix: the slice bench carries the other thirteen comparators on their nominal taps, each with its two reference samplers. Their selectors are left out, because at a fixed code a selector only adds series resistance.
+
+## Systematic offset of comparator 15 beyond one trim step (open)
+Comparator 15 sits 15 to 27 mV (two to three and a half trim steps) above its tap difference at every corner, where the plan allowed one step. The held difference falls by about 12% when the comparators fire, and comparator 15's reference difference by about 8.7%, and the other fourteen comparators all decide one way at that input, so their kick adds to it. The offset is inside the trim range of five steps, so calibration still removes it, but it leaves less range for mismatch.
+Fix: not made yet. The causes are being separated by simulation, and the result will set CR, CH or the input devices.
+
+## Common-mode sensitivity (open)
+The cm bench reads a threshold shift of 0.93 mV per mV of input common mode at comparator 15 at tt and 1.15 at ss, so a 10 mV common-mode error costs about 0.3 LSB in the small range. The trim step seen at the comparator is also 0.27 to 0.29 LSB against a tap step of 0.25 LSB.
+Fix: not made yet. The own row holds the sensitivity to 0.05 mV per mV and stands in the pending list with its best figure.
