@@ -19,27 +19,27 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
      - A trim split between the two sides moved the reference common mode by half a step, so odd and even trim steps differed and the first-flip DNL reached 0.29 to 0.43 LSB.
      - serious
      - Taps are spaced LSB/8 and both sides move together, so REFP_k + REFN_k is 2 VCM at every code. The selectors are 11:1 on each side.
-     - cm bench, two adjacent codes at comparators 1, 8 and 15 (STATUS_CM)
+     - cm bench, codes 0 and +1 at comparators 1, 8 and 15 (runs in CI; the trim step seen at the comparator is 0.27 to 0.29 LSB against 0.25)
    * - DR-02
      - The four-input comparator turns a 10 mV input common-mode error into up to 0.6 LSB at comparator 15, far above the plan's budget.
      - serious
      - The sensitivity is measured and stated as an input common-mode tolerance, and INL is taken against the end-point line.
-     - cm bench (STATUS_CM), model common-mode term (not built)
+     - cm bench and own row cm_sensitivity (runs in CI, unmet and pending), model common-mode term (not built)
    * - DR-03
      - Fifteen input gates divide the floating hold node by about 15% when they fire, while the ladder re-drives the reference gates, so comparators 1 and 15 spend most of their trim range on it.
      - serious
      - Each reference gate sits on its own sampled capacitor CR of CH/15 (ref_sampler), isolated while the comparators fire, so both inputs see the same division.
-     - slice bench, nominal-code offset of comparators 14 and 15 (STATUS_SLICE)
+     - slice bench, nominal-code offset of comparators 14 and 15 (runs in CI; comparator 15 sits two to three and a half steps high, so the one-step target is open and pending)
    * - DR-04
      - At comparator 15 the other fourteen comparators kick the hold node one way by about 7.7 mV, and a bench at the centre comparator would see the benign case.
      - serious
      - The kick repeats between calibration and conversion and is calibrated. Decision time is taken at comparator 15 with all fifteen comparators on the hold node, from its own trip point.
-     - decision bench (STATUS_DECISION), slice bench (STATUS_SLICE)
+     - decision bench at comparator 15 with all fifteen comparators (runs in CI), slice bench (runs in CI)
    * - DR-05
      - The replica switch's charge goes into the taps next to the comparator under calibration just before it fires.
      - serious
      - The replica pair opens four cycles before the comparators fire (N_SETTLE = 8).
-     - calpath bench (not built)
+     - calpath bench and own row calpath_difference (runs in CI; met at tt, unmet at ss and pending)
    * - DR-06
      - About 90 flip-flops clocked while idle and registered one-hot select lines draw several times the logic's power line.
      - serious
@@ -64,7 +64,7 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
      - With the previous sample still on the hold capacitor, the boosted gate-to-channel voltage exceeds 1.95 V at ff for a boost ratio of 0.89 or more.
      - moderate
      - The boost ratio is held at or below 0.84 at ff and Ron is checked again at ss.
-     - stress bench (STATUS_STRESS)
+     - stress bench and own row stress_device_voltage at ff (runs in CI)
    * - DR-11
      - N_SETTLE was defined two ways, one cycle apart.
      - moderate
@@ -79,7 +79,7 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
      - The plan's run-time ceilings summed past the CI budget.
      - moderate
      - Per-run ceilings, threshold searches by bisection inside one ngspice run, each bench timed at the slow corner.
-     - CI log, bench times (STATUS_TIMES)
+     - CI log, where tools/bench_times.py prints each bench's CPU time and the total
    * - DR-14
      - The SNDR row took a 95th percentile where the specification gives a plain minimum.
      - moderate
@@ -89,14 +89,14 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
      - A sampling path that leaves 3 to 8% of each step untracked distorts a 97 MHz tone by about 1 LSB, yet passes the slow ramp, the start-up and the stress rows, and the model has no term for it.
      - serious
      - A transistor bench drives the loaded sampling path with a full-scale tone near 97 MHz at every corner and holds the per-sample error to 0.05 LSB. The model will take that error.
-     - track bench (STATUS_TRACK), model term (not built)
+     - track bench and own row track_error at every corner (runs in CI), model term (not built, pending)
    * - R2-2
      - The bit order of SELN was undefined, so the logic and the selector could disagree and every code would move only the reference common mode. Code 0 hides it.
      - serious
      - Bit i of both buses is trim code i - 5, so SELN[k][10] selects T(-4(k-8)-5). The top wires each selector in that order.
-     - trim preset test at codes -5, 0 and +5 (STATUS_BITORDER), transistor bench from RTL select lines (not built)
+     - tests/test_netlists.py checks the top's selector wiring and the preset at codes -5, 0 and +5 (runs in CI), transistor bench from RTL select lines (not built, pending)
    * - R2-3
      - Comparators still waiting for calibration at code -5 decide differently from conversion, so the kickback that comparator 1 is trimmed against never occurs in use.
      - moderate
      - Every code is set to 0 at the start of a search and only the comparator under search steps from -5.
-     - logic bench and calpath at comparator 1 (not built)
+     - calpath bench at comparator 1 with every other code at 0 (runs in CI), logic bench (not built)

@@ -1,22 +1,38 @@
 #!/usr/bin/env python3
 """Bench run times from a signoff run"""
 
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) = +([0-9.eE+-]+)")
+CORNERS = ("tt", "ss", "ff")
+
+
+def seconds(point):
+    """Wall time of one run, from its deck being written to its last log line, or None without a log.
+
+    ngspice prints no elapsed time for a deck that runs from a .control section, so the file times
+    stand in. Each run has one ngspice thread, so this is close to its CPU time.
+    """
+    files = [path for path in point.iterdir() if path.is_file()]
+    if not any(path.suffix == ".log" for path in files):
+        return None
+    stamps = [path.stat().st_mtime for path in files]
+    return max(stamps) - min(stamps)
 
 
 def times(folder):
-    """{bench: [(point, seconds)]} from every ngspice log under a spec folder."""
-    found = defaultdict(list)
+    """{bench: {corner: [seconds or None for each run]}} under a spec folder."""
+    found = defaultdict(lambda: defaultdict(list))
     for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
         for point in sorted(path for path in bench.iterdir() if path.is_dir()):
-            seconds = [float(value) for log in point.glob("*.log") for value in ELAPSED.findall(log.read_text(errors="replace"))]
-            found[bench.name].append((point.name, sum(seconds) if seconds else None))
+            found[bench.name][point.name.split("_")[0]].append(seconds(point))
     return found
+
+
+def minutes(runs):
+    known = [seconds for seconds in runs if seconds is not None]
+    return f"{sum(known) / 60:.1f}" if known else "-"
 
 
 def main():
@@ -26,17 +42,20 @@ def main():
     found = times(folder)
     if not found:
         sys.exit(f"bench_times: no bench runs under {folder}")
+
+    # print minutes by bench and corner
+    print(f"{'bench':<10} {'runs':>5}" + "".join(f" {corner + ' min':>8}" for corner in CORNERS) + f" {'longest ss run min':>19}")
     total, missing = 0.0, 0
-    print(f"{'bench':<12} {'runs':>5} {'CPU min':>9} {'longest run min':>16}")
-    for bench, runs in found.items():
-        known = [seconds for _, seconds in runs if seconds is not None]
-        missing += len(runs) - len(known)
-        total += sum(known)
-        longest = max(known, default=0.0)
-        print(f"{bench:<12} {len(runs):>5} {sum(known) / 60:>9.1f} {longest / 60:>16.1f}")
-    print(f"{'total':<12} {sum(len(runs) for runs in found.values()):>5} {total / 60:>9.1f}")
+    for bench, corners in found.items():
+        runs = [seconds for group in corners.values() for seconds in group]
+        missing += sum(seconds is None for seconds in runs)
+        total += sum(seconds for seconds in runs if seconds is not None)
+        slow = [seconds for seconds in corners.get("ss", []) if seconds is not None]
+        longest = f"{max(slow) / 60:.1f}" if slow else "-"
+        print(f"{bench:<10} {len(runs):>5}" + "".join(f" {minutes(corners.get(corner, [])):>8}" for corner in CORNERS) + f" {longest:>19}")
+    print(f"total {total / 60:.1f} min of one-thread runs over {sum(len(group) for corners in found.values() for group in corners.values())} runs")
     if missing:
-        print(f"bench_times: {missing} runs printed no elapsed time (a run that failed, or a command bench without ngspice)")
+        print(f"bench_times: {missing} runs left no log")
 
 
 if __name__ == "__main__":

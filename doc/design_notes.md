@@ -35,9 +35,18 @@ A slice bench with only comparators 14 and 15 on the hold nodes put comparator 1
 Fix: the slice bench carries the other thirteen comparators on their nominal taps, each with its two reference samplers. Their selectors are left out, because at a fixed code a selector only adds series resistance.
 
 ## Systematic offset of comparator 15 beyond one trim step (open)
-Comparator 15 sits 15 to 27 mV (two to three and a half trim steps) above its tap difference at every corner, where the plan allowed one step. The held difference falls by about 12% when the comparators fire, and comparator 15's reference difference by about 8.7%, and the other fourteen comparators all decide one way at that input, so their kick adds to it. The offset is inside the trim range of five steps, so calibration still removes it, but it leaves less range for mismatch.
-Fix: not made yet. The causes are being separated by simulation, and the result will set CR, CH or the input devices.
+Comparator 15 sits 15 to 27 mV (two to three and a half trim steps) above its tap difference at every corner, where the plan allowed one step. The calibration still removes it, because it is inside the trim range of five steps, but it leaves less range for mismatch.
+Development runs at tt, without mismatch, split the +20.4 mV as follows. The NMOS bootstrap switches lower the hold common mode by 18.3 mV when they open, while switch S raises CR's common mode by about 2 mV, and through the common-mode sensitivity that mismatch gives about +18 mV (lowering CR's common mode by 19.8 mV in a test bench left +2.5 mV). The charge that S leaves on CR grows with the tap voltage and adds 7 to 8 mV. CR ends tracking about 4 mV short of its taps when the other comparators share the ladder. The decision-dependent kick of the other fourteen comparators adds only about 2.6 mV, far less than the plan's 7.7 mV estimate.
+Fix: not made yet. The candidates measured at tt are a 20 mV lower common mode on CR after opening (for example S as a bootstrapped nfet scaled to CR, which also removes the signal-dependent charge), a 2.4 pF hold capacitor with CR doubled (6.3 mV left), and a smaller CR (about 53 fF cancels it at tt but breaks the CH/15 rule and will drift with corner).
 
 ## Common-mode sensitivity (open)
-The cm bench reads a threshold shift of 0.93 mV per mV of input common mode at comparator 15 at tt and 1.15 at ss, so a 10 mV common-mode error costs about 0.3 LSB in the small range. The trim step seen at the comparator is also 0.27 to 0.29 LSB against a tap step of 0.25 LSB.
-Fix: not made yet. The own row holds the sensitivity to 0.05 mV per mV and stands in the pending list with its best figure.
+The cm bench reads a threshold shift of 0.93 mV per mV of input common mode at comparator 15 at tt and 1.15 at ss, so a 10 mV common-mode error costs about 0.3 LSB in the small range. The trim step seen at the comparator is also 0.27 to 0.29 LSB against a tap step of 0.25 LSB. The four-input pair causes most of it (0.58 mV per mV for one comparator from ideal sources), because the threshold scales as the reference difference over the overdrive. Development runs at tt cut it to 0.60 in the full converter with the tail split between the input pair and the reference pair (7 ps slower at ss, energy unchanged), and to 0.46 for one comparator with 3/1.0 input devices (76 ps slower). None of the sizings tried comes near the own row's 0.05 mV per mV. That needs the references' common mode to follow the held common mode, or a switched-capacitor subtraction of input and reference, and neither has been simulated.
+Fix: not made yet. The own row stands in the pending list with its best figure.
+
+## Replica path short of its taps
+The first calpath bench read 0.96 LSB at tt, 2.4 LSB at ss and 0.39 LSB at ff between the calibration path and the 50 ohm path, against 0.05 LSB. The replica pair reopened at every CLK rise, and each opening and each start of tracking drew about 50 mV of charge from the multiplexer nodes, whose tap paths measured 1.3 to 2.8 kohm. Tracking for 2.2 ns a cycle left the hold nodes 22 to 53 mV short of their taps, and the pumping pulled the ladder's common mode down by about 110 mV.
+Fix: clock_gen drives the replica phase as NOR(PHI_C, KEN) without CLK, so the replica pair tracks for all four tracking cycles and opens when CAL_TRACK falls. The same bench reads 0.012 LSB at tt. The opening is then set by the logic's CAL_TRACK edge, not by CLK, which is harmless for a static calibration input.
+
+## Threshold gain error and missing end codes at ff (open)
+The ramp at nominal trim puts every threshold about 12.5% further from zero than its taps at tt (comparator 15 at 246 mV against 218.75 mV in the small range, 492 mV against 437.5 mV in the large range) and about 14.5% at ff. In the large range at ff comparators 1 and 15 then lie beyond the 0.5 V full scale, so codes 0 and 15 never appear. The gain error is the threshold-proportional part of comparator 15's systematic offset: the hold node's common mode drops when the NMOS switches open while CR's rises, and the comparator's common-mode sensitivity turns that into a shift in proportion to the threshold, to which switch S adds its signal-dependent charge. Calibration removes it, but the ramp runs at nominal trim.
+Fix: not made yet. It belongs with the common-mode step at opening (see the systematic offset above), and the ramp row at every corner stands in the pending list.
