@@ -71,7 +71,12 @@ def mos_deck(device, corner, data):
         prefix = inner(f"xm{index}", device)
         saves += [f"i(vd{index})", f"{prefix}[gm]", f"{prefix}[gds]", f"{prefix}[cgg]", f"{prefix}[vth]"]
 
-    lines += [
+    return "\n".join(lines + gate_sweep(saves, vdd, data)) + "\n"
+
+
+def gate_sweep(saves, vdd, data):
+    """Control lines that sweep the gate and write the saved vectors."""
+    return [
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
@@ -83,7 +88,6 @@ def mos_deck(device, corner, data):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def switch_deck(device, corner, data):
@@ -100,19 +104,7 @@ def switch_deck(device, corner, data):
         saves += [f"{prefix}[gds]", f"{prefix}[vth]"]
     lines.append("vsupply sup 0 {vdd}")
 
-    lines += [
-        ".save " + " ".join(saves),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"dc vgate 0 {vdd} {STEP}",
-        f"wrdata {data} " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + gate_sweep(saves, vdd, data)) + "\n"
 
 
 def delay_deck(corner, data):
