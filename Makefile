@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gazflash.toml
 CORNER ?= tt
-BENCHES := ramp startup stress track slice decision cm
+BENCHES := ramp startup stress track slice decision cm calpath comparator_offset comparator_decision
 
 .PHONY: all netlists tables sizes ramp $(addprefix sim-,$(BENCHES)) pytest signoff test times clean
 
@@ -25,12 +25,12 @@ benches/preset_calibration.spice: tools/trim_preset.py tools/make_top.py
 tables: build/tables/.done
 
 build/tables/.done: tools/device_tables.py
-	$(PYTHON) tools/device_tables.py build/tables
+	$(PYTHON) tools/device_tables.py --out build/tables
 	touch $@
 
 sizes: tables
-	$(PYTHON) tools/size_comparator.py build/tables
-	$(PYTHON) tools/size_switches.py build/tables
+	$(PYTHON) tools/size_comparator.py
+	$(PYTHON) tools/size_switches.py
 
 # main job: the whole converter's ramp at the typical corner, both ranges
 ramp: netlists

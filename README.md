@@ -25,7 +25,45 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the CI run of `make test` on a clean clone of commit 7afe017, whose `signoff run signoff/gazflash.toml` ended SIGNOFF OPEN. Rows marked pending stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Value | Where | Source | Status |
+|---|---|---|---|---|---|
+| ramp_missing_codes_tt | 0 codes | 0 | tt, both ranges | schematic | met |
+| ramp_reversals_tt | 0 steps | 0 | tt, both ranges | schematic | met |
+| ramp_missing_codes | 0 codes | 2 (codes 0 and 15) | ff, large range (0 elsewhere) | schematic | pending |
+| ramp_reversals | 0 steps | 0 | every corner, both ranges | schematic | met |
+| power | at most 3 mW | 1.387 mW | tt, large range (1.359 mW small) | schematic | met |
+| bootstrap_startup | at most 4 cycles | 2 cycles | every corner | schematic | met |
+| offset_sigma | at most 8 mV | 6.62 mV | ff, 20 seeds (5.90 to 6.62 over the corners) | schematic | met |
+| offset_sigma_stretch | at most 5 mV | 6.62 mV | ff, 20 seeds | schematic | stretch, missed |
+| trim_residual | at most 0.3 LSB | 0.127 LSB | ff, seed 15 | schematic | met |
+| decision_time | at most 2.0 ns | 1.27 ns | ss, from the CLK pin | schematic | met |
+| model_dnl, model_inl, model_sndr, model_agreement | see the specification | not measured | | model not built | pending |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | logic not built | pending |
+| stress_device_voltage (own) | at most 1.95 V | 1.938 V | ff | schematic | met |
+| track_error (own) | at most 0.05 LSB | 0.0107 LSB | ss (0.0081 to 0.0107) | schematic | met |
+| cm_sensitivity (own) | at most 0.05 mV/mV | 1.19 mV/mV | ss (0.78 to 1.19) | schematic | pending |
+| calpath_difference (own) | at most 0.05 LSB | 0.419 LSB | ss (0.012 at tt, 0.062 at ff) | schematic | pending |
+
+The thresholds that the ramp bench extracts show a gain error at nominal trim: comparator 15 trips at 246 mV against 218.75 mV in the small range at tt, and every other threshold scales alike. Calibration removes it, and the design notes give its cause.
+
+### Run time
+
+Each bench was timed in the same CI run, one ngspice thread a run (wall time of each run, from `tools/bench_times.py`). The plan's ceilings are per run unless noted.
+
+| Bench | Runs | Slowest run at ss | Plan's ceiling |
+|---|---|---|---|
+| ramp | 6 | 36.5 min | 10 min |
+| slice | 60 | 1.8 min | 0.75 min |
+| decision | 1 | 2.1 min | 10 min in all for decision, startup, cm, calpath and stress |
+| startup | 3 | 1.1 min | (as above) |
+| cm | 3 | 9.8 min | (as above) |
+| calpath | 3 | 4.3 min | (as above) |
+| stress | 1 | 7.9 min (ff) | (as above) |
+| track | 3 | 7.9 min | none in the plan |
+
+The whole run took 377 minutes of one-thread runs and 51 minutes of wall time on 8 cores, against the plan's 25. The ramp and the slice are over their ceilings, and the five short benches take 25 minutes at ss against 10.
 
 ## Use
 
@@ -43,7 +81,7 @@ Run the tests, which is what CI runs (pytest, then `signoff run signoff/gazflash
 make test
 ```
 
-`make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-track CORNER=ff`. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
+`make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-track CORNER=ff`. The benches comparator_offset and comparator_decision characterise one comparator among fourteen others for sizing. Their hold nodes are charged through a plain nfet whose gate pulse from the bench stands in for the bootstrap switch, so no row reads them and CI does not run them. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
 
 CI (`.ci/run`) installs the pinned Python packages of `requirements.txt`, installs numpy into the interpreter that `signoff` runs on (this machine image ships that interpreter without it), prints `signoff/pending` and runs `make test`.
 
