@@ -25,7 +25,7 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the CI run of `make test` on a clean clone of commit 7afe017, whose `signoff run signoff/gazflash.toml` ended SIGNOFF OPEN. Rows marked pending stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet), in the CI run of `make test` on a clean clone of commit 7afe017, whose `signoff run signoff/gazflash.toml` ended SIGNOFF OPEN. A second clean-clone run of commit 5739aef gave the same figures. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
