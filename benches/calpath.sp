@@ -34,11 +34,12 @@ Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
 
 * calibration logic
-* CAL_TRACK moves after a rising clock edge and CAL_FIRE after a falling one, each while the
-* clock holds the gate that it steers closed, as registered logic would drive them.
+* CAL_TRACK moves 0.3 ns after a rising clock edge and CAL_FIRE 0.3 ns after a falling one, as
+* registered logic would drive them. The replica pair follows CAL_TRACK alone, so it opens
+* 0.3 ns after rise 6, while CLK holds PHI_C off until CLK falls.
 * Rise 2 fires once with the replica pair open, so that the judged decision starts from the
 * kickback that the previous decision leaves on the hold nodes. The judged decision runs
-* from rise 2 (cycle 1) to rise 9 (cycle 8), and the replica pair opens at rise 6 (cycle 5).
+* from rise 2 (cycle 1) to rise 9 (cycle 8).
 Vcal_en cal_en_src 0 {vdd}
 Rcal_en cal_en_src cal_en 50
 Vcal_track cal_track_src 0 pwl(0 {vdd}

@@ -31,7 +31,7 @@ def times(folder):
 
 
 def minutes(runs):
-    known = [seconds for seconds in runs if seconds is not None]
+    known = [value for value in runs if value is not None]
     return f"{sum(known) / 60:.1f}" if known else "-"
 
 
@@ -47,10 +47,10 @@ def main():
     print(f"{'bench':<10} {'runs':>5}" + "".join(f" {corner + ' min':>8}" for corner in CORNERS) + f" {'longest ss run min':>19}")
     total, missing = 0.0, 0
     for bench, corners in found.items():
-        runs = [seconds for group in corners.values() for seconds in group]
-        missing += sum(seconds is None for seconds in runs)
-        total += sum(seconds for seconds in runs if seconds is not None)
-        slow = [seconds for seconds in corners.get("ss", []) if seconds is not None]
+        runs = [value for group in corners.values() for value in group]
+        missing += sum(value is None for value in runs)
+        total += sum(value for value in runs if value is not None)
+        slow = [value for value in corners.get("ss", []) if value is not None]
         longest = f"{max(slow) / 60:.1f}" if slow else "-"
         print(f"{bench:<10} {len(runs):>5}" + "".join(f" {minutes(corners.get(corner, [])):>8}" for corner in CORNERS) + f" {longest:>19}")
     print(f"total {total / 60:.1f} min of one-thread runs over {sum(len(group) for corners in found.values() for group in corners.values())} runs")
