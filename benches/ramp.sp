@@ -79,7 +79,24 @@ CW14 d14 0 20f
 .control
 set num_threads=1
 save d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vinp_src vinn_src vdd i(vdd) i(vrefp) i(vrefn)
+
+* pause at every eighth of the ramp to report progress
+let part = 1
+repeat 7
+  let pause = ramp_start + (ramp_stop - ramp_start) * part / 8
+  stop when time = $&pause
+  let part = part + 1
+end
+echo "progress: ramp of $&count clocks started"
 run
+let part = 1
+repeat 7
+  let clocks = count * part / 8
+  echo "progress: $&clocks of $&count clocks"
+  resume
+  let part = part + 1
+end
+echo "progress: ramp done"
 meas tran ivdd avg i(vdd) from=$&ramp_start to=$&ramp_stop
 meas tran irefp avg i(vrefp) from=$&ramp_start to=$&ramp_stop
 meas tran irefn avg i(vrefn) from=$&ramp_start to=$&ramp_stop

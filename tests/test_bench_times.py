@@ -41,3 +41,32 @@ def test_run_without_log_is_counted_apart(tmp_path):
 def test_missing_folder_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools/bench_times.py"), str(tmp_path / "absent")], capture_output=True, text=True)
     assert done.returncode != 0 and "does not exist" in done.stderr
+
+
+def test_ceiling_and_total(tmp_path):
+    print("a ramp run over its ceiling and a slice run within it")
+    make_run(tmp_path / "ramp" / "ss_range_0", 1000, 1000 + 21 * 60)
+    make_run(tmp_path / "slice" / "ss_sample_1", 1000, 1000 + 60)
+    lines, missing = bench_times.report([tmp_path])
+    ramp = next(line for line in lines if line.startswith("ramp"))
+    slice_ = next(line for line in lines if line.startswith("slice"))
+    assert "over its ceiling" in ramp and "21.0" in ramp
+    assert "over" not in slice_ and "1.0" in slice_
+    assert any(line.startswith("total 22.0 CPU-minutes") and "over" not in line for line in lines)
+    assert missing == 0
+
+
+def test_wall_time_spans_folders_in_either_order(tmp_path):
+    print("two configurations whose runs overlap")
+    make_run(tmp_path / "a" / "ramp" / "tt_range_0", 1000, 1600)
+    make_run(tmp_path / "b" / "decision" / "ss", 1300, 2200)
+    for folders in ([tmp_path / "a", tmp_path / "b"], [tmp_path / "b", tmp_path / "a"]):
+        assert bench_times.wall_seconds(folders) == 1200
+
+
+def test_total_over_its_ceiling(tmp_path):
+    print("sixteen ramp runs of twenty minutes")
+    for index in range(16):
+        make_run(tmp_path / "ramp" / f"ss_range_{index}", 0, 20 * 60)
+    lines, _ = bench_times.report([tmp_path])
+    assert any(line.startswith("total 320.0") and "over the ceiling" in line for line in lines)

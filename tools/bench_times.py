@@ -7,9 +7,14 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 
+# ceilings a run and for the whole run, in one-thread minutes
+CEILING_MIN = {"ramp": 20, "slice": 1.2, "memory": 2, "calpath": 2, "cm": 2, "track": 2,
+               "startup": 2, "decision": 2, "stress": 2, "model": 4}
+TOTAL_CEILING_MIN = 300
 
-def seconds(point):
-    """Wall time of one run, from its deck being written to its last log line, or None without a log.
+
+def stamps(point):
+    """(first, last) file times of one run, or None without a log.
 
     ngspice prints no elapsed time for a deck that runs from a .control section, so the file times
     stand in. Each run has one ngspice thread, so this is close to its CPU time.
@@ -17,8 +22,14 @@ def seconds(point):
     files = [path for path in point.iterdir() if path.is_file()]
     if not any(path.suffix == ".log" for path in files):
         return None
-    stamps = [path.stat().st_mtime for path in files]
-    return max(stamps) - min(stamps)
+    times = [path.stat().st_mtime for path in files]
+    return min(times), max(times)
+
+
+def seconds(point):
+    """Wall time of one run, or None without a log."""
+    span = stamps(point)
+    return None if span is None else span[1] - span[0]
 
 
 def times(folder):
@@ -30,30 +41,56 @@ def times(folder):
     return found
 
 
+def wall_seconds(folders):
+    """Seconds from the first run's start to the last run's end over all folders, or None."""
+    spans = [stamps(point) for folder in folders for bench in folder.iterdir() if bench.is_dir()
+             for point in bench.iterdir() if point.is_dir()]
+    spans = [span for span in spans if span is not None]
+    if not spans:
+        return None
+    return max(span[1] for span in spans) - min(span[0] for span in spans)
+
+
 def minutes(runs):
     known = [value for value in runs if value is not None]
     return f"{sum(known) / 60:.1f}" if known else "-"
 
 
+def report(folders):
+    """Lines of the table, and the count of runs that left no log."""
+    lines = [f"{'bench':<10} {'runs':>5}" + "".join(f" {corner + ' min':>8}" for corner in CORNERS)
+             + f" {'longest min':>12} {'ceiling':>8}"]
+    total, count, missing = 0.0, 0, 0
+    for folder in folders:
+        for bench, corners in times(folder).items():
+            runs = [value for group in corners.values() for value in group]
+            known = [value for value in runs if value is not None]
+            missing += len(runs) - len(known)
+            total += sum(known)
+            count += len(runs)
+            longest = max(known) / 60 if known else None
+            ceiling = CEILING_MIN.get(bench)
+            over = "  over its ceiling" if ceiling is not None and longest is not None and longest > ceiling else ""
+            lines.append(f"{bench:<10} {len(runs):>5}" + "".join(f" {minutes(corners.get(corner, [])):>8}" for corner in CORNERS)
+                         + f" {'-' if longest is None else f'{longest:.1f}':>12} {'none' if ceiling is None else ceiling:>8}{over}")
+    over = "  over the ceiling" if total / 60 > TOTAL_CEILING_MIN else ""
+    lines.append(f"total {total / 60:.1f} CPU-minutes of one-thread runs in {count} runs, against {TOTAL_CEILING_MIN}{over}")
+    wall = wall_seconds(folders)
+    lines.append(f"wall time of the bench runs {'-' if wall is None else f'{wall / 60:.1f}'} min")
+    return lines, missing
+
+
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gazflash/spec")
-    if not folder.is_dir():
-        sys.exit(f"bench_times: {folder} does not exist, so no bench ran")
-    found = times(folder)
-    if not found:
-        sys.exit(f"bench_times: no bench runs under {folder}")
+    folders = [Path(name) for name in sys.argv[1:]] or [Path("build/signoff/gazflash/spec")]
+    for folder in folders:
+        if not folder.is_dir():
+            sys.exit(f"bench_times: {folder} does not exist, so no bench ran there")
+    if not any(times(folder) for folder in folders):
+        sys.exit(f"bench_times: no bench runs under {', '.join(map(str, folders))}")
 
     # print minutes by bench and corner
-    print(f"{'bench':<10} {'runs':>5}" + "".join(f" {corner + ' min':>8}" for corner in CORNERS) + f" {'longest ss run min':>19}")
-    total, missing = 0.0, 0
-    for bench, corners in found.items():
-        runs = [value for group in corners.values() for value in group]
-        missing += sum(value is None for value in runs)
-        total += sum(value for value in runs if value is not None)
-        slow = [value for value in corners.get("ss", []) if value is not None]
-        longest = f"{max(slow) / 60:.1f}" if slow else "-"
-        print(f"{bench:<10} {len(runs):>5}" + "".join(f" {minutes(corners.get(corner, [])):>8}" for corner in CORNERS) + f" {longest:>19}")
-    print(f"total {total / 60:.1f} min of one-thread runs over {sum(len(group) for corners in found.values() for group in corners.values())} runs")
+    lines, missing = report(folders)
+    print("\n".join(lines))
     if missing:
         print(f"bench_times: {missing} runs left no log")
 
