@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/gazflash.toml
 CORNER ?= tt
-BENCHES := ramp startup stress track slice decision cm calpath comparator_offset comparator_decision
+BENCHES := ramp startup stress track slice decision memory cm calpath comparator_offset comparator_decision
 
-.PHONY: all setup netlists tables sizes ramp $(addprefix sim-,$(BENCHES)) pytest signoff test times clean
+.PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) pytest signoff test times clean
 
 all: netlists
 
@@ -34,6 +34,25 @@ benches/preset_nominal.spice: tools/trim_preset.py tools/make_top.py
 benches/preset_calibration.spice: tools/trim_preset.py tools/make_top.py
 	$(PYTHON) tools/trim_preset.py $@ --name gazflash_calpreset --calibration
 
+# drawn core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DEVICE_SIZES := cells/tg_switch.spice cells/tap_selector.spice cells/ref_sampler.spice cells/ladder.spice
+
+layout: build/layout/core.gds
+
+build/layout/devices/.done: layout/devices.tcl $(DEVICE_SIZES)
+	rm -rf build/layout/devices
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	touch $@
+
+build/layout/core.gds: layout/core.py build/layout/devices/.done
+	$(PYTHON) layout/core.py $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: layout/picture.py build/layout/core.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=$@
+
 # device tables and sizing
 tables: build/tables/.done
 
@@ -60,13 +79,14 @@ $(addprefix sim-,$(BENCHES)): sim-%: setup netlists
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: setup netlists pytest signoff times
 
 times:
-	$(PYTHON) tools/bench_times.py build/signoff/gazflash/spec
+	$(PYTHON) tools/bench_times.py build/signoff/gazflash/spec build/signoff/core/spec
 
 clean:
 	rm -rf build

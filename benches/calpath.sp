@@ -1,8 +1,11 @@
 gazflash calpath, comparator input through the replica path and through the 50 ohm path
 .include ../cells/tap_selector.spice
 .include ../cells/cal_mux.spice
+.include ../cells/core.spice
+.include ../cells/replica_switch.spice
 .include ../cells/gazflash_analog.spice
 .include preset_calibration.spice
+.include calibration_timing.spice
 
 * timing
 .param period=5n
@@ -11,8 +14,15 @@ gazflash calpath, comparator input through the replica path and through the 50 o
 .param edge=100p
 .param rise0={clock_delay}
 .param fall0={clock_delay+period/2}
+.param first_fire={rise0+period}
+.param track_end={first_fire+tracking_cycles*period}
+.param judged_fire={first_fire+n_settle*period}
+.param under_test=15
 .csparam period={period}
 .csparam clock_delay={clock_delay}
+.csparam track_end={track_end}
+.csparam judged_fire={judged_fire}
+.csparam under_test={under_test}
 .csparam lsb=0.03125
 .csparam supply={vdd}
 
@@ -27,7 +37,7 @@ Rrefn refn_src refn 5
 Vclk clk_src 0 pulse(0 {vdd} {clock_delay} 50p 50p {period/2-50p} {period})
 Rclk clk_src clk 50
 
-* input from 50 ohm, set to the taps of the comparator under test before each conversion run
+* input from 50 ohm, set to the taps of the comparator under test before the conversion run
 Vinp vinp_src 0 1.0
 Vinn vinn_src 0 1.0
 Rinp vinp_src vinp 50
@@ -36,31 +46,31 @@ Rinn vinn_src vinn 50
 * calibration logic
 * CAL_TRACK moves 0.3 ns after a rising clock edge and CAL_FIRE 0.3 ns after a falling one, as
 * registered logic would drive them. The replica pair follows CAL_TRACK alone, so it opens
-* 0.3 ns after rise 6, while CLK holds PHI_C off until CLK falls.
-* Rise 2 fires once with the replica pair open, so that the judged decision starts from the
-* kickback that the previous decision leaves on the hold nodes. The judged decision runs
-* from rise 2 (cycle 1) to rise 9 (cycle 8).
+* 0.3 ns after the edge that ends the last tracking cycle, while CLK holds PHI_C off until it falls.
+* The comparators fire once at rise 1 with the replica pair open, so that the judged decision
+* starts from the kickback that the previous decision leaves on the hold nodes. The judged
+* decision runs for n_settle cycles from rise 1 and ends with the judged firing.
 Vcal_en cal_en_src 0 {vdd}
 Rcal_en cal_en_src cal_en 50
 Vcal_track cal_track_src 0 pwl(0 {vdd}
-+ {rise0+period+logic_delay} {vdd} {rise0+period+logic_delay+edge} 0
-+ {rise0+2*period+logic_delay} 0 {rise0+2*period+logic_delay+edge} {vdd}
-+ {rise0+6*period+logic_delay} {vdd} {rise0+6*period+logic_delay+edge} 0)
++ {rise0+logic_delay} {vdd} {rise0+logic_delay+edge} 0
++ {first_fire+logic_delay} 0 {first_fire+logic_delay+edge} {vdd}
++ {track_end+logic_delay} {vdd} {track_end+logic_delay+edge} 0)
 Rcal_track cal_track_src cal_track 50
 Vcal_fire cal_fire_src 0 pwl(0 0
-+ {fall0+period+logic_delay} 0 {fall0+period+logic_delay+edge} {vdd}
-+ {fall0+2*period+logic_delay} {vdd} {fall0+2*period+logic_delay+edge} 0
-+ {fall0+8*period+logic_delay} 0 {fall0+8*period+logic_delay+edge} {vdd})
++ {fall0+logic_delay} 0 {fall0+logic_delay+edge} {vdd}
++ {fall0+period+logic_delay} {vdd} {fall0+period+logic_delay+edge} 0
++ {judged_fire-period/2+logic_delay} 0 {judged_fire-period/2+logic_delay+edge} {vdd})
 Rcal_fire cal_fire_src cal_fire 50
 
-* multiplexer selects of comparators 1 and 15, the others deselected
-Vcalsel1 calsel1_src 0 0
+* multiplexer selects of the comparator under test, the others deselected
+Vcalsel1 calsel1_src 0 {under_test == 1 ? vdd : 0}
 Rcalsel1 calsel1_src calsel1 50
-Vcalselb1 calselb1_src 0 {vdd}
+Vcalselb1 calselb1_src 0 {under_test == 1 ? 0 : vdd}
 Rcalselb1 calselb1_src calselb1 50
-Vcalsel15 calsel15_src 0 {vdd}
+Vcalsel15 calsel15_src 0 {under_test == 15 ? vdd : 0}
 Rcalsel15 calsel15_src calsel15 50
-Vcalselb15 calselb15_src 0 0
+Vcalselb15 calselb15_src 0 {under_test == 15 ? 0 : vdd}
 Rcalselb15 calselb15_src calselb15 50
 
 * converter at trim code 0 with its calibration inputs
@@ -106,66 +116,69 @@ CW14 d14 0 20f
 
 .control
 set num_threads=1
-set failed = 0
 save xdut.xana.phi_c xdut.xana.holdp xdut.xana.holdn xdut.xana.tp28 xdut.xana.tn28
-save xdut.xana.rp1 xdut.xana.rn1 xdut.xana.rp15 xdut.xana.rn15
+save xdut.xana.rp1 xdut.xana.rn1 xdut.xana.xcore.rp15 xdut.xana.xcore.rn15
+
+* taps and reference nodes of the comparator under test
+* Comparator 15 sits in the core and takes T(28) on its positive side, comparator 1 takes T(-28).
+if under_test = 15
+  set high = xdut.xana.tp28
+  set low = xdut.xana.tn28
+  set refp = xdut.xana.xcore.rp15
+  set refn = xdut.xana.xcore.rn15
+else
+  set high = xdut.xana.tn28
+  set low = xdut.xana.tp28
+  set refp = xdut.xana.rp1
+  set refn = xdut.xana.rn1
+end
 
 * judge the input at the start of the PHI_C rise, before the tail conducts
 let level = 0.1 * supply
 
-* replica path, one decision of each comparator
+* replica path, one decision
 * The operating point starts the replica pair closed on its taps, in place of the 64 cycles
-* of initial tracking. The six tracking phases before the judged opening bring the hold
-* nodes to within about 3 mV (tt) of the periodic state that the replica pair pumps them to.
-foreach k 15 1
-  if $k = 1
-    alter vcalsel15 dc = 0
-    alter vcalselb15 dc = $&supply
-    alter vcalsel1 dc = $&supply
-    alter vcalselb1 dc = 0
-  end
-  let fire_edge = clock_delay + 9 * period
-  let stop = fire_edge + 1n
-  tran 10p $&stop 0 20p
-  let judged = -1
-  meas tran judged when v(xdut.xana.phi_c)=$&level rise=1 td=$&fire_edge
-  if judged < fire_edge or judged > fire_edge + 1n
-    echo "calpath: comparator $k did not fire in its calibration cycle"
-    let count = $failed + 1
-    set failed = "$&count"
-    let judged = fire_edge + 0.2n
-  end
-
-  * hold nodes against their taps at the end of the last tracking phase
-  let opening = clock_delay + 6 * period - 0.1n
-  meas tran track_high find v(xdut.xana.holdp) at=$&opening
-  meas tran track_low find v(xdut.xana.holdn) at=$&opening
-  meas tran open_high find v(xdut.xana.tp28) at=$&opening
-  meas tran open_low find v(xdut.xana.tn28) at=$&opening
-  if $k = 15
-    let settle_mv = 1000 * ((track_high - track_low) - (open_high - open_low))
-  else
-    let settle_mv = 1000 * ((track_high - track_low) - (open_low - open_high))
-  end
-  echo "settle{$k}_mv = $&settle_mv"
-
-  * taps at the end of cycle 7, comparator inputs at the PHI_C rise
-  let quiet = fire_edge - 0.1n
-  meas tran tap_high find v(xdut.xana.tp28) at=$&quiet
-  meas tran tap_low find v(xdut.xana.tn28) at=$&quiet
-  meas tran holdp find v(xdut.xana.holdp) at=$&judged
-  meas tran holdn find v(xdut.xana.holdn) at=$&judged
-  meas tran refp find v(xdut.xana.rp$k) at=$&judged
-  meas tran refn find v(xdut.xana.rn$k) at=$&judged
-
-  * the multiplexers and the selectors pick the same taps at code 0, so the ideal is 0 V
-  let e_cal_mv = 1000 * ((holdp - holdn) - (refp - refn))
-  echo "e_cal{$k}_mv = $&e_cal_mv"
-  set e_cal$k = "$&e_cal_mv"
-  set tap_high$k = "$&tap_high"
-  set tap_low$k = "$&tap_low"
-  destroy all
+* of initial tracking.
+let stop = judged_fire + 1n
+tran 10p $&stop 0 50p
+let judged = -1
+meas tran judged when v(xdut.xana.phi_c)=$&level rise=1 td=$&judged_fire
+if judged < judged_fire or judged > judged_fire + 1n
+  echo "calpath: comparator did not fire in its calibration cycle"
+  quit 1
 end
+
+* hold nodes against their taps at the end of the last tracking cycle
+let opening = track_end - 0.1n
+meas tran track_high find v(xdut.xana.holdp) at=$&opening
+meas tran track_low find v(xdut.xana.holdn) at=$&opening
+meas tran open_high find v($high) at=$&opening
+meas tran open_low find v($low) at=$&opening
+let hold_error = 1000 * ((track_high - track_low) - (open_high - open_low))
+if under_test = 15
+  echo "hold_error_mv = $&hold_error"
+else
+  echo "hold_error_1_mv = $&hold_error"
+end
+
+* taps at the end of the last drain cycle, comparator inputs at the PHI_C rise
+let quiet = judged_fire - 0.1n
+meas tran tap_high find v($high) at=$&quiet
+meas tran tap_low find v($low) at=$&quiet
+meas tran holdp find v(xdut.xana.holdp) at=$&judged
+meas tran holdn find v(xdut.xana.holdn) at=$&judged
+meas tran refp find v($refp) at=$&judged
+meas tran refn find v($refn) at=$&judged
+
+* the multiplexers and the selectors pick the same taps at code 0, so the ideal is 0 V
+let e_cal = 1000 * ((holdp - holdn) - (refp - refn))
+let cm_cal = 500 * ((holdp + holdn) - (refp + refn))
+echo "e_cal_mv = $&e_cal"
+set e_cal = "$&e_cal"
+set cm_cal = "$&cm_cal"
+set source_p = "$&tap_high"
+set source_n = "$&tap_low"
+destroy all
 
 * conversion path, calibration idle
 alter vcal_en dc = 0
@@ -176,59 +189,36 @@ alter vcalselb1 dc = $&supply
 alter vcalsel15 dc = 0
 alter vcalselb15 dc = $&supply
 
-* convert each comparator's tap pair from 50 ohm and judge the fourth sample
-let worst = 0
-foreach k 15 1
-  if $k = 15
-    set source_p = $tap_high15
-    set source_n = $tap_low15
-    set e_cal = $e_cal15
-  else
-    set source_p = $tap_low1
-    set source_n = $tap_high1
-    set e_cal = $e_cal1
-  end
-  alter vinp dc = $source_p
-  alter vinn dc = $source_n
-  let fire_edge = clock_delay + 3 * period
-  let stop = fire_edge + 1n
-  tran 10p $&stop 0 20p
-  let judged = -1
-  meas tran judged when v(xdut.xana.phi_c)=$&level rise=1 td=$&fire_edge
-  if judged < fire_edge or judged > fire_edge + 1n
-    echo "calpath: comparator $k did not fire in conversion"
-    let count = $failed + 1
-    set failed = "$&count"
-    let judged = fire_edge + 0.2n
-  end
-  let quiet = fire_edge - 0.1n
-  meas tran tap_high find v(xdut.xana.tp28) at=$&quiet
-  meas tran tap_low find v(xdut.xana.tn28) at=$&quiet
-  meas tran holdp find v(xdut.xana.holdp) at=$&judged
-  meas tran holdn find v(xdut.xana.holdn) at=$&judged
-  meas tran refp find v(xdut.xana.rp$k) at=$&judged
-  meas tran refn find v(xdut.xana.rn$k) at=$&judged
-
-  * ideal is the source difference less the taps that the selectors pick in this run
-  if $k = 15
-    let ideal = ($source_p - $source_n) - (tap_high - tap_low)
-  else
-    let ideal = ($source_p - $source_n) - (tap_low - tap_high)
-  end
-  let e_conv_mv = 1000 * ((holdp - holdn) - (refp - refn) - ideal)
-  echo "e_conv{$k}_mv = $&e_conv_mv"
-  let difference = abs($e_cal - e_conv_mv) / (1000 * lsb)
-  if difference > worst
-    let worst = difference
-  end
-  set largest = "$&worst"
-  destroy all
-  let worst = $largest
+* convert the tap pair from 50 ohm and judge the fourth sample
+alter vinp dc = $source_p
+alter vinn dc = $source_n
+let fire_edge = clock_delay + 3 * period
+let stop = fire_edge + 1n
+tran 10p $&stop 0 50p
+let judged = -1
+meas tran judged when v(xdut.xana.phi_c)=$&level rise=1 td=$&fire_edge
+if judged < fire_edge or judged > fire_edge + 1n
+  echo "calpath: comparator did not fire in conversion"
+  quit 1
 end
+let quiet = fire_edge - 0.1n
+meas tran tap_high find v($high) at=$&quiet
+meas tran tap_low find v($low) at=$&quiet
+meas tran holdp find v(xdut.xana.holdp) at=$&judged
+meas tran holdn find v(xdut.xana.holdn) at=$&judged
+meas tran refp find v($refp) at=$&judged
+meas tran refn find v($refn) at=$&judged
 
-echo "calpath_failures = $failed"
-if $failed = 0
-  echo "calpath_lsb = $&worst"
-end
+* ideal is the source difference less the taps that the selectors pick in this run
+let ideal = ($source_p - $source_n) - (tap_high - tap_low)
+let e_conv = 1000 * ((holdp - holdn) - (refp - refn) - ideal)
+let cm_conv = 500 * ((holdp + holdn) - (refp + refn))
+echo "e_conv_mv = $&e_conv"
+
+* held minus reference common mode, calibration against conversion
+let cm_difference = $cm_cal - cm_conv
+echo "calpath_cm_mv = $&cm_difference"
+let difference = abs($e_cal - e_conv) / (1000 * lsb)
+echo "calpath_lsb = $&difference"
 .endc
 .end

@@ -1,9 +1,10 @@
 gazflash common-mode and code-step sensitivity of comparators 1, 8 and 15
 .include ../cells/tap_selector.spice
+.include ../cells/core.spice
 .csparam vcm=1.0
 .csparam swing=0.01
-.csparam wide=0.064
 .csparam narrow=0.032
+.csparam fine=0.008
 .csparam stop=7.6e-9
 
 * supply, references and small range
@@ -58,16 +59,18 @@ XSN8 tp5 tp4 tp3 tp2 tp1 t0 tn1 tn2 tn3 tn4 tn5 sn8
 XRN8 sn8 rn8 phi_s phi_sb vdd 0 ref_sampler
 XC8 holdp holdn rp8 rn8 phi_c d7 db7 vdd 0 comparator
 
-* comparator 15
-XSP15 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 sp15
-+ 0 0 0 0 0 s5 s6 0 0 0 0 vdd vdd vdd vdd vdd sb5 sb6 vdd vdd vdd vdd vdd 0 tap_selector
-XRP15 sp15 rp15 phi_s phi_sb vdd 0 ref_sampler
-XSN15 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31 tn32 tn33 sn15
-+ 0 0 0 0 0 s5 s6 0 0 0 0 vdd vdd vdd vdd vdd sb5 sb6 vdd vdd vdd vdd vdd 0 tap_selector
-XRN15 sn15 rn15 phi_s phi_sb vdd 0 ref_sampler
-XC15 holdp holdn rp15 rn15 phi_c d14 db14 vdd 0 comparator
+* comparator 15 on the code lines and comparator 14 at its nominal code, in the core
+* The select lines have their own rail, because ngspice replaces a node named like the parameter vdd
+* after many uses on one instance line.
+Vsel vsel 0 {vdd}
+XCORE vdd 0 holdp holdn phi_c phi_s phi_sb d13 db13 d14 db14 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26
++ tp27 tp28 tp29 tp30 tp31 tp32 tp33 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30
++ tn31 tn32 tn33 0 0 0 0 0 vsel 0 0 0 0 0 vsel vsel vsel vsel vsel 0 vsel vsel vsel vsel vsel 0 0 0
++ 0 0 vsel 0 0 0 0 0 vsel vsel vsel vsel vsel 0 vsel vsel vsel vsel vsel 0 0 0 0 0 s5 s6 0 0 0 0
++ vsel vsel vsel vsel vsel sb5 sb6 vsel vsel vsel vsel 0 0 0 0 0 s5 s6 0 0 0 0 vsel vsel vsel vsel
++ vsel sb5 sb6 vsel vsel vsel vsel core
 
-* the other twelve comparators on their nominal taps, which load the hold node as in the top
+* the other eleven comparators on their nominal taps, which load the hold node as in the top
 * Their selectors are left out, because at a fixed code a selector only adds series resistance to its tap.
 XRP2 tn24 rp2 phi_s phi_sb vdd 0 ref_sampler
 XRN2 tp24 rn2 phi_s phi_sb vdd 0 ref_sampler
@@ -102,9 +105,6 @@ XC12 holdp holdn rp12 rn12 phi_c d11 db11 vdd 0 comparator
 XRP13 tp20 rp13 phi_s phi_sb vdd 0 ref_sampler
 XRN13 tn20 rn13 phi_s phi_sb vdd 0 ref_sampler
 XC13 holdp holdn rp13 rn13 phi_c d12 db12 vdd 0 comparator
-XRP14 tp24 rp14 phi_s phi_sb vdd 0 ref_sampler
-XRN14 tn24 rn14 phi_s phi_sb vdd 0 ref_sampler
-XC14 holdp holdn rp14 rn14 phi_c d13 db13 vdd 0 comparator
 
 * baseband load on every bit
 XL0 d0 0 0 vdd vdd y0 sky130_fd_sc_hd__inv_2
@@ -148,8 +148,6 @@ CW_SP1 sp1 0 5f
 CW_SN1 sn1 0 5f
 CW_SP8 sp8 0 5f
 CW_SN8 sn8 0 5f
-CW_SP15 sp15 0 5f
-CW_SN15 sn15 0 5f
 CW_TP33 tp33 0 3f
 CW_TP32 tp32 0 3f
 CW_TP31 tp31 0 3f
@@ -268,9 +266,9 @@ foreach k 1 8 15
       alter vs6 dc = 0
       alter vsb6 dc = $&supply
       let center = nominal[pair]
-      let window = wide
+      let window = narrow
       let common = vcm - swing
-      let steps = 10
+      let steps = 9
     end
     if $case = 1
       let center = threshold[base]
@@ -284,15 +282,15 @@ foreach k 1 8 15
       alter vs6 dc = $&supply
       alter vsb6 dc = 0
       let center = threshold[base] + nominal[pair + 1] - nominal[pair]
-      let window = narrow
+      let window = fine
       let common = vcm - swing
-      let steps = 9
+      let steps = 7
     end
     if $case = 3
-      let center = threshold[base + 2]
-      let window = narrow
+      let center = threshold[base + 2] + threshold[base + 1] - threshold[base]
+      let window = fine
       let common = vcm + swing
-      let steps = 9
+      let steps = 7
     end
 
     let lo = center - window

@@ -1,6 +1,7 @@
 gazflash decision time of comparator 15 at 7.8 mV overdrive
 .include ../cells/tap_selector.spice
 .include ../cells/cal_mux.spice
+.include ../cells/core.spice
 .include ../cells/gazflash_analog.spice
 .include preset_nominal.spice
 .csparam vcm=1.0

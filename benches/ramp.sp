@@ -1,6 +1,7 @@
 gazflash ramp, whole converter on transistors
 .include ../cells/tap_selector.spice
 .include ../cells/cal_mux.spice
+.include ../cells/core.spice
 .include ../cells/gazflash_analog.spice
 .include preset_nominal.spice
 

@@ -1,5 +1,6 @@
 gazflash slice, threshold search of comparators 14 and 15 at the nominal code
 .include ../cells/tap_selector.spice
+.include ../cells/core.spice
 .csparam vcm=1.0
 .csparam lsb=0.03125
 .csparam window=0.064
@@ -33,23 +34,15 @@ XSWN vinn holdn phi_m phi_mb vdd 0 bootstrap_switch
 XCHP holdp 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XCHN holdn 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
-* comparator 14, nominal code
-XSP14 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 sp14
-+ 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd 0 tap_selector
-XRP14 sp14 rp14 phi_s phi_sb vdd 0 ref_sampler
-XSN14 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 sn14
-+ 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd 0 tap_selector
-XRN14 sn14 rn14 phi_s phi_sb vdd 0 ref_sampler
-XC14 holdp holdn rp14 rn14 phi_c d13 db13 vdd 0 comparator
-
-* comparator 15, nominal code
-XSP15 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 sp15
-+ 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd 0 tap_selector
-XRP15 sp15 rp15 phi_s phi_sb vdd 0 ref_sampler
-XSN15 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31 tn32 tn33 sn15
-+ 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd 0 tap_selector
-XRN15 sn15 rn15 phi_s phi_sb vdd 0 ref_sampler
-XC15 holdp holdn rp15 rn15 phi_c d14 db14 vdd 0 comparator
+* comparators 14 and 15 at the nominal code, with their selectors, samplers and ladder units, in the core
+* The select lines have their own rail, because ngspice replaces a node named like the parameter vdd
+* after many uses on one instance line.
+Vsel vsel 0 {vdd}
+XCORE vdd 0 holdp holdn phi_c phi_s phi_sb d13 db13 d14 db14 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26
++ tp27 tp28 tp29 tp30 tp31 tp32 tp33 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30
++ tn31 tn32 tn33 0 0 0 0 0 vsel 0 0 0 0 0 vsel vsel vsel vsel vsel 0 vsel vsel vsel vsel vsel 0 0 0 0 0 vsel 0 0
++ 0 0 0 vsel vsel vsel vsel vsel 0 vsel vsel vsel vsel vsel 0 0 0 0 0 vsel 0 0 0 0 0 vsel vsel vsel vsel vsel 0 vsel
++ vsel vsel vsel vsel 0 0 0 0 0 vsel 0 0 0 0 0 vsel vsel vsel vsel vsel 0 vsel vsel vsel vsel vsel core
 
 * the other thirteen comparators on their nominal taps, which load the hold node as in the top
 * Their selectors are left out, because at a fixed code a selector only adds series resistance to its tap.
@@ -131,10 +124,6 @@ CW_HOLDN holdn 0 30f
 CW_PHI_C phi_c 0 100f
 CW_PHI_S phi_s 0 100f
 CW_PHI_SB phi_sb 0 100f
-CW_SP14 sp14 0 5f
-CW_SN14 sn14 0 5f
-CW_SP15 sp15 0 5f
-CW_SN15 sn15 0 5f
 CW_TP33 tp33 0 3f
 CW_TP32 tp32 0 3f
 CW_TP31 tp31 0 3f

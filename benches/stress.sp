@@ -11,7 +11,9 @@ RCLK clks clk 50
 * conversion mode, calibration controls low
 XCG clk 0 0 0 phis phisb phim phimb phik phikb phic vdd 0 clock_gen
 
-* input tone from 50 ohm, its 3 MHz alias sweeps every phase within the run
+* input tone from 50 ohm
+* Each pair of samples steps 0.03 cycle back along the tone, so the 36 clocks of the run meet
+* every phase of it at the sampling edge, the odd samples on one half and the even on the other.
 VSP inps 0 sin({vcm} {amp} {fin})
 VSN inns 0 sin({vcm} {-amp} {fin})
 RSP inps inp 50
@@ -109,7 +111,7 @@ set num_threads=1
 save v(vdd) v(inp) v(inn) v(holdp) v(holdn) v(phim) v(phimb)
 + v(xswp.g) v(xswp.top) v(xswp.bot) v(xswp.p) v(xswp.y) v(xswp.bl)
 + v(xswn.g) v(xswn.top) v(xswn.bot) v(xswn.p) v(xswn.y) v(xswn.bl)
-tran 5p 340n 0 10p
+tran 5p 180n 0 100p
 
 * largest gate-source, gate-drain and drain-source voltage of every device, and its
 * gate-bulk voltage while the channel is off (both gate overdrives below 0.3 V)

@@ -10,7 +10,9 @@ RCLK clks clk 50
 * conversion mode, calibration controls low
 XCG clk 0 0 0 phis phisb phim phimb phik phikb phic vdd 0 clock_gen
 
-* input tone, 31 cycles in 64 samples, from 50 ohm
+* input tone from 50 ohm, 31 cycles in 64 clocks
+* Each pair of samples steps 1/32 cycle back along the tone, so 32 samples meet every phase
+* of it at steps of 1/32 cycle, the odd samples on one half and the even on the other.
 VSP inps 0 sin({vcm} {amp} {fin})
 VSN inns 0 sin({vcm} {-amp} {fin})
 RSP inps inp 50
@@ -106,13 +108,13 @@ CWC phic 0 100f
 .control
 set num_threads=1
 save v(vdd) v(holdp) v(holdn) v(phic)
-tran 5p 339n 0 10p
+tran 5p 179n 0 20p
 
 * sample the held difference at each PHI_C rise after four settling cycles
 let held = v(holdp) - v(holdn)
 meas tran vsup find v(vdd) at=1n
 let half = vsup / 2
-let samples = 64
+let samples = 32
 let y = vector(samples)
 let k = 0
 let missing = 0
@@ -128,18 +130,29 @@ while k < samples
 end
 
 * fit gain, offset and a fixed delay at the tone frequency
-* The record is coherent (31 cycles in 64 samples), so sine and cosine are orthogonal
-* over it and the least-squares fit reduces to one DFT bin and the mean. The delay is
-* removed with the gain because the source value at the CLK edge differs from the
-* switch's own sampling instant by the clock path and the track bandwidth, both fixed
-* for one tone. What remains is the signal-dependent error of the sampling path.
+* The record holds 15.5 tone cycles, so sine and cosine are not orthogonal over it and the
+* three-term least-squares fit is solved in full. The delay is removed with the gain because
+* the source value at the CLK edge differs from the switch's own sampling instant by the clock
+* path and the track bandwidth, both fixed for one tone. What remains is the
+* signal-dependent error of the sampling path.
 let w = 2 * pi * 96.875e6
 let tk = 2.525e-9 + (vector(samples) + 4) * 5e-9
 let sn = sin(w * tk)
 let cs = cos(w * tk)
-let c0 = mean(y)
-let a = 2 * mean(y * sn)
-let b = 2 * mean(y * cs)
+let m1 = mean(sn)
+let m2 = mean(cs)
+let m11 = mean(sn * sn)
+let m22 = mean(cs * cs)
+let m12 = mean(sn * cs)
+let r0 = mean(y)
+let r1 = mean(y * sn)
+let r2 = mean(y * cs)
+
+* normal equations by Cramer's rule
+let det = (m11 * m22 - m12 * m12) - m1 * (m1 * m22 - m12 * m2) + m2 * (m1 * m12 - m11 * m2)
+let c0 = (r0 * (m11 * m22 - m12 * m12) - m1 * (r1 * m22 - m12 * r2) + m2 * (r1 * m12 - m11 * r2)) / det
+let a = ((r1 * m22 - m12 * r2) - r0 * (m1 * m22 - m12 * m2) + m2 * (m1 * r2 - r1 * m2)) / det
+let b = ((m11 * r2 - r1 * m12) - m1 * (m1 * r2 - r1 * m2) + r0 * (m1 * m12 - m11 * m2)) / det
 let fit = c0 + a * sn + b * cs
 let lsb = 0.03125
 let err = vecmax(abs(y - fit)) / lsb

@@ -103,8 +103,8 @@ XCMN TP28 TP24 TP20 TP16 TP12 TP8 TP4 T0 TN4 TN8 TN12 TN16 TN20 TN24 TN28 CALN C
 + CALSEL3 CALSEL4 CALSEL5 CALSEL6 CALSEL7 CALSEL8 CALSEL9 CALSEL10 CALSEL11 CALSEL12 CALSEL13
 + CALSEL14 CALSEL15 CALSELB1 CALSELB2 CALSELB3 CALSELB4 CALSELB5 CALSELB6 CALSELB7 CALSELB8 CALSELB9
 + CALSELB10 CALSELB11 CALSELB12 CALSELB13 CALSELB14 CALSELB15 VDD VSS cal_mux
-XRSP CALP HOLDP PHI_K PHI_KB VDD VSS bootstrap_switch
-XRSN CALN HOLDN PHI_K PHI_KB VDD VSS bootstrap_switch
+XRSP CALP HOLDP PHI_K PHI_KB VDD VSS replica_switch
+XRSN CALN HOLDN PHI_K PHI_KB VDD VSS replica_switch
 
 * comparator 1
 XSP1 TN33 TN32 TN31 TN30 TN29 TN28 TN27 TN26 TN25 TN24 TN23 SP1 SELP_1_0 SELP_1_1 SELP_1_2 SELP_1_3
@@ -269,31 +269,20 @@ XSN13 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 SN13 SELN_13_0 SELN
 XRN13 SN13 RN13 PHI_S PHI_SB VDD VSS ref_sampler
 XC13 HOLDP HOLDN RP13 RN13 PHI_C D12 DB12 VDD VSS comparator
 
-* comparator 14
-XSP14 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 SP14 SELP_14_0 SELP_14_1 SELP_14_2
-+ SELP_14_3 SELP_14_4 SELP_14_5 SELP_14_6 SELP_14_7 SELP_14_8 SELP_14_9 SELP_14_10 SELPB_14_0
-+ SELPB_14_1 SELPB_14_2 SELPB_14_3 SELPB_14_4 SELPB_14_5 SELPB_14_6 SELPB_14_7 SELPB_14_8 SELPB_14_9
-+ SELPB_14_10 VDD VSS tap_selector
-XRP14 SP14 RP14 PHI_S PHI_SB VDD VSS ref_sampler
-XSN14 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29 SN14 SELN_14_0 SELN_14_1 SELN_14_2
+* comparators 14 and 15 with their selectors, samplers and ladder units
+XCORE VDD VSS HOLDP HOLDN PHI_C PHI_S PHI_SB D13 DB13 D14 DB14 TP19 TP20 TP21 TP22 TP23 TP24 TP25
++ TP26 TP27 TP28 TP29 TP30 TP31 TP32 TP33 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29
++ TN30 TN31 TN32 TN33 SELP_14_0 SELP_14_1 SELP_14_2 SELP_14_3 SELP_14_4 SELP_14_5 SELP_14_6
++ SELP_14_7 SELP_14_8 SELP_14_9 SELP_14_10 SELPB_14_0 SELPB_14_1 SELPB_14_2 SELPB_14_3 SELPB_14_4
++ SELPB_14_5 SELPB_14_6 SELPB_14_7 SELPB_14_8 SELPB_14_9 SELPB_14_10 SELN_14_0 SELN_14_1 SELN_14_2
 + SELN_14_3 SELN_14_4 SELN_14_5 SELN_14_6 SELN_14_7 SELN_14_8 SELN_14_9 SELN_14_10 SELNB_14_0
 + SELNB_14_1 SELNB_14_2 SELNB_14_3 SELNB_14_4 SELNB_14_5 SELNB_14_6 SELNB_14_7 SELNB_14_8 SELNB_14_9
-+ SELNB_14_10 VDD VSS tap_selector
-XRN14 SN14 RN14 PHI_S PHI_SB VDD VSS ref_sampler
-XC14 HOLDP HOLDN RP14 RN14 PHI_C D13 DB13 VDD VSS comparator
-
-* comparator 15
-XSP15 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31 TP32 TP33 SP15 SELP_15_0 SELP_15_1 SELP_15_2
-+ SELP_15_3 SELP_15_4 SELP_15_5 SELP_15_6 SELP_15_7 SELP_15_8 SELP_15_9 SELP_15_10 SELPB_15_0
-+ SELPB_15_1 SELPB_15_2 SELPB_15_3 SELPB_15_4 SELPB_15_5 SELPB_15_6 SELPB_15_7 SELPB_15_8 SELPB_15_9
-+ SELPB_15_10 VDD VSS tap_selector
-XRP15 SP15 RP15 PHI_S PHI_SB VDD VSS ref_sampler
-XSN15 TN23 TN24 TN25 TN26 TN27 TN28 TN29 TN30 TN31 TN32 TN33 SN15 SELN_15_0 SELN_15_1 SELN_15_2
-+ SELN_15_3 SELN_15_4 SELN_15_5 SELN_15_6 SELN_15_7 SELN_15_8 SELN_15_9 SELN_15_10 SELNB_15_0
-+ SELNB_15_1 SELNB_15_2 SELNB_15_3 SELNB_15_4 SELNB_15_5 SELNB_15_6 SELNB_15_7 SELNB_15_8 SELNB_15_9
-+ SELNB_15_10 VDD VSS tap_selector
-XRN15 SN15 RN15 PHI_S PHI_SB VDD VSS ref_sampler
-XC15 HOLDP HOLDN RP15 RN15 PHI_C D14 DB14 VDD VSS comparator
++ SELNB_14_10 SELP_15_0 SELP_15_1 SELP_15_2 SELP_15_3 SELP_15_4 SELP_15_5 SELP_15_6 SELP_15_7
++ SELP_15_8 SELP_15_9 SELP_15_10 SELPB_15_0 SELPB_15_1 SELPB_15_2 SELPB_15_3 SELPB_15_4 SELPB_15_5
++ SELPB_15_6 SELPB_15_7 SELPB_15_8 SELPB_15_9 SELPB_15_10 SELN_15_0 SELN_15_1 SELN_15_2 SELN_15_3
++ SELN_15_4 SELN_15_5 SELN_15_6 SELN_15_7 SELN_15_8 SELN_15_9 SELN_15_10 SELNB_15_0 SELNB_15_1
++ SELNB_15_2 SELNB_15_3 SELNB_15_4 SELNB_15_5 SELNB_15_6 SELNB_15_7 SELNB_15_8 SELNB_15_9
++ SELNB_15_10 core
 
 * estimated wire loads
 CW_HOLDP HOLDP VSS 30f
@@ -398,8 +387,4 @@ CW_SP12 SP12 VSS 5f
 CW_SN12 SN12 VSS 5f
 CW_SP13 SP13 VSS 5f
 CW_SN13 SN13 VSS 5f
-CW_SP14 SP14 VSS 5f
-CW_SN14 SN14 VSS 5f
-CW_SP15 SP15 VSS 5f
-CW_SN15 SN15 VSS 5f
 .ends gazflash_analog

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work against the specification alone. Each
 finding below is a failing case that the reviewers worked by hand, with the fix
 now in the design and the bench or test that covers it. A second reading of the
-plan added the cases R2-1 to R2-3. The status column says what CI runs today.
+plan added the cases R2-1 to R2-3. The first transistor netlist was then read and
+simulated again (R3-1 to R3-6), and the revised plan reviewed once more (R4-1 to
+R4-5). The status column says what CI runs today.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,8 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
    * - DR-05
      - The replica switch's charge goes into the taps next to the comparator under calibration just before it fires.
      - serious
-     - The replica pair opens four cycles before the comparators fire (N_SETTLE = 8).
-     - calpath bench and own row calpath_difference (runs in CI; met at tt, unmet at ss and pending)
+     - The replica pair opens four cycles before the comparators fire (N_SETTLE = 10 with 6 tracking cycles, from benches/calibration_timing.spice).
+     - calpath bench and own row calpath_difference at comparators 1 and 15 (runs in CI; unmet at ff and pending)
    * - DR-06
      - About 90 flip-flops clocked while idle and registered one-hot select lines draw several times the logic's power line.
      - serious
@@ -54,7 +56,7 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
      - Kind models has no DRC, LVS or extraction check for the drawn core.
      - serious
      - The core gets a second configuration of kind analog when it is drawn.
-     - core configuration (not built)
+     - signoff/core.toml with DRC, LVS and core_decision_time on the extraction (runs in CI; the decision row is unmet and pending)
    * - DR-09
      - D was marked valid while the ladder still carried the old range, and a range change during a search was undefined.
      - moderate
@@ -68,8 +70,8 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
    * - DR-11
      - N_SETTLE was defined two ways, one cycle apart.
      - moderate
-     - One definition, 8 cycles a decision with four of tracking and 64 cycles for a new comparator.
-     - logic bench (not built)
+     - One definition, now 10 cycles a decision with 6 of tracking (benches/calibration_timing.spice) and 64 cycles for a new comparator.
+     - calpath bench reads the definition (runs in CI), logic bench (not built)
    * - DR-12
      - Four 0.02 LSB error terms give a 95th-percentile DNL of 0.305 LSB.
      - moderate
@@ -100,3 +102,58 @@ plan added the cases R2-1 to R2-3. The status column says what CI runs today.
      - moderate
      - Every code is set to 0 at the start of a search and only the comparator under search steps from -5.
      - calpath bench at comparator 1 with every other code at 0 (runs in CI), logic bench (not built)
+   * - R3-1
+     - At PHI_C the reference pairs on CR sat 12 to 19 mV above the held common mode, because the NMOS main switches lowered the hold node while the transmission-gate switch S raised CR. Through the comparator's common-mode sensitivity that was most of a 12 to 15% threshold gain error.
+     - serious
+     - S is an nfet on one boosted gate line PHI_S, scaled to take the hold node's step, with a low-Vt pfet dummy on CR.
+     - own row threshold_error on the ramp at every corner and range, slice offset, cm bench (run in CI; the common modes still differ by -5.6 to +13.7 mV and threshold_error is unmet at ff in the large range, pending)
+   * - R3-2
+     - Switch S left 7 to 9 mV on CR's differential, growing with the tap, because both halves of a transmission gate inject the same sign.
+     - serious
+     - The nfet S with a constant overdrive and the pfet dummy leave 0.1 to 0.5% of the tap difference (scratch runs).
+     - threshold_error row and slice offset (run in CI)
+   * - R3-3
+     - CR ended tracking 3 to 4 mV short of its taps at ss, and comparator 15 remembered the previous sample by 0.085 LSB.
+     - serious
+     - A stiffer ladder, wider selector gates and the nfet S. CR ends 0.002 to 0.045 LSB from its taps in scratch runs, mostly from the ladder's own disturbance.
+     - memory bench and own row memory at every corner (runs in CI)
+   * - R3-4
+     - Codes 0 and 15 were missing at ff in the large range, from the gain error of R3-1 and R3-2.
+     - serious
+     - The fixes of R3-1 and R3-2.
+     - ramp_missing_codes and threshold_error at every corner and range (run in CI)
+   * - R3-5
+     - calpath_difference read 0.42 LSB at ss, with the hold nodes 11.6 mV short of their taps, and a wider multiplexer made it worse.
+     - serious
+     - The replica pair's recharge current sagged the ladder itself, and the replica's bottom plate dragged the multiplexer node at the opening. Wider multiplexer gates, the cell replica_switch, and 6 tracking cycles of 10.
+     - calpath bench with hold_error_mv, own rows calpath_difference and calpath_common_mode (run in CI; unmet at ff and pending)
+   * - R3-6
+     - The whole CI run took 51 minutes and 377 CPU-minutes, and one ramp run 36.5 minutes at ss.
+     - moderate
+     - Ceilings a run from the plan, bench times printed against them. No simulator setting passed the side-by-side ramp comparison, so none changed.
+     - tools/bench_times.py in the CI log (the ramp, slice, cm and track runs are over their ceilings)
+   * - R4-1
+     - Benches share no results, so the model bench cannot read the block benches' figures.
+     - serious
+     - The model bench simulates its own inputs in each run.
+     - model bench (not built)
+   * - R4-2
+     - The plan's CI table did not close at 300 CPU-minutes.
+     - serious
+     - A table that closes at 300 CPU-minutes with per-run ceilings.
+     - tools/bench_times.py in the CI log (over the budget, see the README's run times)
+   * - R4-3
+     - The replica bootstrap draws 50 to 100 fC through the calibration multiplexer, recovering with a time constant near 13 ns.
+     - serious
+     - Confirmed in part at ss. The ladder sag of R3-5 was the larger cause. A path near 3 kohm at ss, replica_switch, and 6 tracking cycles.
+     - calpath bench, which prints hold_error_mv (runs in CI)
+   * - R4-4
+     - The reference-path limits and the kick added to 1.6 trim steps against a one-step row.
+     - moderate
+     - The measured kick (2.6 mV) closes the budget at 7.5 mV against a 7.8 mV step.
+     - own row threshold_error at 0.25 LSB (runs in CI)
+   * - R4-5
+     - The decision budget started at PHI_C while the locked row starts at CLK.
+     - moderate
+     - Every time is counted from CLK, and the decision bench measures from the CLK pin.
+     - decision bench and decision_time (run in CI), core_decision_time on the extracted core (runs in CI, unmet and pending)

@@ -38,7 +38,19 @@ def test_committed_preset_is_generated(tmp_path, name, arguments):
     assert out.read_text() == (ROOT / f"benches/{name}.spice").read_text()
 
 
-@pytest.mark.parametrize("k", [1, 8, 14, 15])
+OUTSIDE_CORE = [k for k in range(1, 16) if k not in make_top.CORE_COMPARATORS]
+
+
+def core_cell():
+    """Instances of the core cell, and each core port's net in the top."""
+    text = (ROOT / "cells/core.spice").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    header = next(line.split() for line in joined.splitlines() if line.lower().startswith(".subckt core "))
+    nets = dict(zip(header[2:], instances(make_top.netlist())["XCORE"]))
+    return instances(text), header[2:], nets
+
+
+@pytest.mark.parametrize("k", [1, 8, 13])
 @pytest.mark.parametrize("code", [-5, 0, 5])
 def test_select_bit_is_trim_code(k, code):
     print(f"comparator {k}, code {code}")
@@ -58,10 +70,59 @@ def test_threshold_taps_are_symmetric():
     def index(name):
         return 0 if name == "T0" else int(name[2:]) * (1 if name.startswith("TP") else -1)
 
-    for k in range(1, 16):
+    for k in OUTSIDE_CORE:
         for bit in range(11):
             assert index(parts[f"XSP{k}"][bit]) + index(parts[f"XSN{k}"][bit]) == 0
             assert index(parts[f"XSP{k}"][bit]) - index(parts[f"XSN{k}"][bit]) == 8 * (k - 8) + 2 * (bit - 5)
+
+
+def test_core_ports_match_the_cell():
+    print("comparing the core's port list with its instance in the top")
+    _, ports, _ = core_cell()
+    assert ports == make_top.core_ports()
+    assert instances(make_top.netlist())["XCORE"][-1] == "core"
+
+
+@pytest.mark.parametrize("k", make_top.CORE_COMPARATORS)
+@pytest.mark.parametrize("code", [-5, 0, 5])
+@pytest.mark.parametrize("side", ["P", "N"])
+def test_core_select_bit_reaches_its_tap(k, code, side):
+    print(f"core, comparator {k}, side {side}, code {code}")
+    parts, _, nets = core_cell()
+    bit = code + 5
+    selector = parts[f"XS{side}{k}"]
+    assert selector[-1] == "tap_selector"
+    assert nets[selector[12 + bit]] == f"SEL{side}_{k}_{bit}"
+    assert nets[selector[23 + bit]] == f"SEL{side}B_{k}_{bit}"
+    choose = make_top.positive_tap if side == "P" else make_top.negative_tap
+    assert nets[selector[bit]] == choose(k, code)
+
+
+@pytest.mark.parametrize("k", make_top.CORE_COMPARATORS)
+def test_core_reference_path(k):
+    print(f"core, comparator {k}: selector, sampler and comparator inputs")
+    parts, _, nets = core_cell()
+    comparator = parts[f"XC{k}"]
+    for side, position in (("P", 3), ("N", 4)):
+        selected = parts[f"XS{side}{k}"][11]
+        sampler = parts[f"XR{side}{k}"]
+        assert sampler[:2] == [selected, comparator[position - 1]] and sampler[-1] == "ref_sampler"
+        assert [nets[name] for name in sampler[2:6]] == ["PHI_S", "PHI_SB", "VDD", "VSS"]
+    assert [nets[name] for name in comparator[:2] + comparator[4:9]] == ["HOLDP", "HOLDN", "PHI_C", f"D{k - 1}", f"DB{k - 1}", "VDD", "VSS"]
+
+
+def test_core_holds_the_ladder_units_that_the_ladder_leaves_out():
+    print("checking that every fine unit is in the ladder or in the core, once")
+    ladder = instances((ROOT / "cells/ladder.spice").read_text())
+    parts, _, nets = core_cell()
+
+    def units(found, rename):
+        return sorted(tuple(sorted(rename(node) for node in nodes[:2])) for name, nodes in found.items()
+                      if "res_high_po" in nodes[3] and name.startswith(("XRF", "XU")))
+
+    fine = units(ladder, lambda node: node) + units(parts, lambda node: nets[node])
+    taps = [make_top.tap(index) for index in range(33, -34, -1)]
+    assert sorted(fine) == sorted(tuple(sorted(pair)) for pair in zip(taps, taps[1:]))
 
 
 def test_preset_drives_one_bit_per_selector():
@@ -95,3 +156,19 @@ def test_no_line_repeats_the_supply_parameter():
         joined = re.sub(r"\n\+", " ", path.read_text())
         worst = max(len(re.findall(r"(?i)(?<![\w.])vdd(?![\w.])", line)) for line in joined.splitlines())
         assert worst < 50, f"{path.name} uses vdd {worst} times on one line"
+
+
+def test_core_instance_names_are_unique():
+    print("looking for repeated instance names in the core")
+    text = re.sub(r"\n\+", " ", (ROOT / "cells/core.spice").read_text())
+    names = [words[0] for words in (line.split() for line in text.splitlines()) if words and words[0][0] in "Xx"]
+    assert len(names) == len(set(names))
+
+
+def test_core_ladder_units_match_the_ladder():
+    print("comparing the core's ladder units with the ladder cell's")
+    ladder = instances((ROOT / "cells/ladder.spice").read_text())
+    parts, _, _ = core_cell()
+    sizes = {" ".join(nodes[3:]) for name, nodes in ladder.items() if name.startswith("XRF")}
+    core_sizes = {" ".join(nodes[3:]) for name, nodes in parts.items() if name.startswith("XU")}
+    assert len(sizes) == 1 and core_sizes == sizes

@@ -42,10 +42,13 @@ def write_ramp(folder, thresholds, count=40, start=-0.26, stop=0.26, first=2, na
     return inputs
 
 
-def run(folder):
+def run(folder, range_text="0"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     if folder is None:
         del environment["SIGNOFF_DIR"]
+    environment.pop("SIGNOFF_RANGE", None)
+    if range_text is not None:
+        environment["SIGNOFF_RANGE"] = range_text
     result = subprocess.run([sys.executable, "-m", "gazflash.ramp"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     figures = {}
@@ -191,3 +194,64 @@ def test_unset_run_folder_fails():
     result, _ = run(None)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_threshold_error_known_answer(tmp_path):
+    # comparator 15 sits 10 mV (0.32 LSB) above its tap difference, the rest on their taps
+    thresholds = ideal_thresholds()
+    thresholds[14] += 0.010
+    inputs = write_ramp(tmp_path, thresholds, count=400, start=-0.26, stop=0.26)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    step = inputs[1] - inputs[0]
+    assert figures["threshold_error_lsb"] == pytest.approx(0.010 / LSB, abs=step / LSB)
+
+
+def test_threshold_error_below_the_tap(tmp_path):
+    # a threshold below its tap counts by its magnitude
+    thresholds = ideal_thresholds()
+    thresholds[0] -= 0.010
+    inputs = write_ramp(tmp_path, thresholds, count=400)
+    _, figures = run(tmp_path)
+    step = inputs[1] - inputs[0]
+    assert figures["threshold_error_lsb"] == pytest.approx(0.010 / LSB, abs=step / LSB)
+
+
+@pytest.mark.parametrize("first, last", [(-0.004, 0.012), (-0.012, 0.004)], ids=["worst last", "worst first"])
+def test_threshold_error_picks_the_worst(tmp_path, first, last):
+    thresholds = ideal_thresholds()
+    thresholds[0] += first
+    thresholds[14] += last
+    inputs = write_ramp(tmp_path, thresholds, count=400)
+    _, figures = run(tmp_path)
+    step = inputs[1] - inputs[0]
+    assert figures["threshold_error_lsb"] == pytest.approx(0.012 / LSB, abs=step / LSB)
+
+
+def test_threshold_error_in_the_large_range(tmp_path):
+    # the same 20 mV error is 0.32 LSB of the large range
+    thresholds = 2 * ideal_thresholds()
+    thresholds[14] += 0.020
+    inputs = write_ramp(tmp_path, thresholds, count=400, start=-0.52, stop=0.52)
+    result, figures = run(tmp_path, range_text="1")
+    assert result.returncode == 0, result.stderr
+    step = inputs[1] - inputs[0]
+    assert figures["threshold_error_lsb"] == pytest.approx(0.020 / (2 * LSB), abs=step / (2 * LSB))
+
+
+def test_threshold_error_needs_every_threshold(tmp_path):
+    thresholds = ideal_thresholds()
+    thresholds[14] = 1.0
+    result, figures = run_written(tmp_path, thresholds)
+    assert "threshold_error_lsb" not in figures
+    assert "threshold_error_lsb left out" in result.stderr
+
+
+@pytest.mark.parametrize("range_text", [None, "", "two", "0.5", "2"], ids=["unset", "empty", "text", "fraction", "beyond"])
+def test_bad_range_fails(tmp_path, range_text):
+    write_ramp(tmp_path, ideal_thresholds())
+    result, figures = run(tmp_path, range_text=range_text)
+    assert result.returncode != 0
+    assert "ramp: error:" in result.stderr
+    assert "threshold_error_lsb" not in figures
+    assert "missing_codes" not in figures

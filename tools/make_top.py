@@ -56,6 +56,23 @@ def wrap(words, width=100):
     return lines + [line]
 
 
+# comparators drawn in the core with their selectors, samplers and the ladder between T(+-19) and T(+-33)
+CORE_COMPARATORS = (14, 15)
+CORE_TAPS = range(19, 34)
+
+
+def core_ports():
+    """Port order of the core subcircuit, each named as its net in the top."""
+    names = ["VDD", "VSS", "HOLDP", "HOLDN", "PHI_C", "PHI_S", "PHI_SB"]
+    for k in CORE_COMPARATORS:
+        names += [f"D{k - 1}", f"DB{k - 1}"]
+    names += [f"TP{index}" for index in CORE_TAPS] + [f"TN{index}" for index in CORE_TAPS]
+    for k in CORE_COMPARATORS:
+        for side in ("SELP", "SELPB", "SELN", "SELNB"):
+            names += [f"{side}_{k}_{code + 5}" for code in CODES]
+    return names
+
+
 def netlist():
     taps = [tap(index) for index in range(33, -34, -1)]
     out = ["* gazflash_analog", "* Written by tools/make_top.py; edit the generator, not this file.", ""]
@@ -82,11 +99,13 @@ def netlist():
     out += ["", "* calibration multiplexers and replica switches"]
     out += wrap(["XCMP", *(positive_tap(k, 0) for k in range(1, COMPARATORS + 1)), "CALP", *calsel, *calselb, "VDD", "VSS", "cal_mux"])
     out += wrap(["XCMN", *(negative_tap(k, 0) for k in range(1, COMPARATORS + 1)), "CALN", *calsel, *calselb, "VDD", "VSS", "cal_mux"])
-    out += ["XRSP CALP HOLDP PHI_K PHI_KB VDD VSS bootstrap_switch",
-            "XRSN CALN HOLDN PHI_K PHI_KB VDD VSS bootstrap_switch"]
+    out += ["XRSP CALP HOLDP PHI_K PHI_KB VDD VSS replica_switch",
+            "XRSN CALN HOLDN PHI_K PHI_KB VDD VSS replica_switch"]
 
     # comparator slices
     for k in range(1, COMPARATORS + 1):
+        if k in CORE_COMPARATORS:
+            continue
         out += ["", f"* comparator {k}"]
         for side, choose in (("P", positive_tap), ("N", negative_tap)):
             selects = [f"SEL{side}_{k}_{code + 5}" for code in CODES]
@@ -95,11 +114,17 @@ def netlist():
             out.append(f"XR{side}{k} S{side}{k} R{side}{k} PHI_S PHI_SB VDD VSS ref_sampler")
         out.append(f"XC{k} HOLDP HOLDN RP{k} RN{k} PHI_C D{k - 1} DB{k - 1} VDD VSS comparator")
 
+    # drawn core
+    out += ["", "* comparators 14 and 15 with their selectors, samplers and ladder units"]
+    out += wrap(["XCORE", *core_ports(), "core"])
+
     # wire loads
+    # The selected-tap nets inside the core have none, because its layout carries its own wiring.
     out += ["", "* estimated wire loads"]
     out += [f"CW_{net} {net} VSS {farads}f" for net, farads in WIRE_FF.items()]
     out += [f"CW_{name} {name} VSS {TAP_WIRE_FF}f" for name in taps]
-    out += [f"CW_S{side}{k} S{side}{k} VSS {SELECTED_WIRE_FF}f" for k in range(1, COMPARATORS + 1) for side in "PN"]
+    out += [f"CW_S{side}{k} S{side}{k} VSS {SELECTED_WIRE_FF}f" for k in range(1, COMPARATORS + 1) for side in "PN"
+            if k not in CORE_COMPARATORS]
     out += [".ends gazflash_analog", ""]
     return "\n".join(out)
 

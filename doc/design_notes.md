@@ -34,19 +34,48 @@ Fix: a narrow pull-up on P, small MOS capacitors on BL, P and Y, and a pull-down
 A slice bench with only comparators 14 and 15 on the hold nodes put comparator 15 about 30 mV below its tap difference, while the full converter puts it 15 to 27 mV above. CR is CH/15 so that fifteen gates divide the hold node as one gate divides CR, and that balance holds only with all fifteen comparators present.
 Fix: the slice bench carries the other thirteen comparators on their nominal taps, each with its two reference samplers. Their selectors are left out, because at a fixed code a selector only adds series resistance.
 
-## Systematic offset of comparator 15 beyond one trim step (open)
-Comparator 15 sits 15 to 27 mV (two to three and a half trim steps) above its tap difference at every corner, where the plan allowed one step. The calibration still removes it, because it is inside the trim range of five steps, but it leaves less range for mismatch.
-Scratch benches derived from the slice, cm and decision benches, each run once with `signoff sim` at tt without mismatch and not kept in the project, split the +20.4 mV as follows. The NMOS bootstrap switches lower the hold common mode by 18.3 mV when they open, while switch S raises CR's common mode by about 2 mV, and through the common-mode sensitivity that mismatch gives about +18 mV (lowering CR's common mode by 19.8 mV in a test bench left +2.5 mV). The charge that S leaves on CR grows with the tap voltage and adds 7 to 8 mV. CR ends tracking about 4 mV short of its taps when the other comparators share the ladder. The decision-dependent kick of the other fourteen comparators adds only about 2.6 mV, far less than the plan's 7.7 mV estimate.
-Fix: not made yet. The candidates measured at tt are a 20 mV lower common mode on CR after opening (for example S as a bootstrapped nfet scaled to CR, which also removes the signal-dependent charge), a 2.4 pF hold capacitor with CR doubled (6.3 mV left), and a smaller CR (about 53 fF cancels it at tt but breaks the CH/15 rule and will drift with corner).
+## Reference common mode and tap-dependent charge of switch S
+The transmission-gate switch S raised CR's common mode when it opened, while the NMOS main switches lowered the hold node's by 15 to 19 mV. Both halves of S also injected more charge at a higher tap (3.9% of the tap difference at tt). Through the comparator's common-mode sensitivity this gave comparator 15 an offset of 15 to 27 mV and a threshold gain error of 12 to 15%, and at ff in the large range codes 0 and 15 were missing.
+Fix: S is an nfet (2/0.15) whose gate is one boosted line, PHI_S. clock_gen drives it at VM plus about 0.83 VDD, where VM comes from a follower off VDD and never from a tap. A minimum low-Vt pfet on CR, gated by PHI_S, forms its channel after S opens and cancels the tap-dependent part of the charge (0.1 to 0.5% of the tap difference remains). The ladder is four times stiffer and the selector gates twice as wide. Scratch runs of the slice bench without mismatch put comparator 15 at +3.7, +6.7 and -1.1 mV from its taps at tt, ss and ff (before: +15 to +27 mV), and the ramp reads 0.0625 and 0.125 LSB of threshold error at tt, with no missing code at ff in the large range.
+Attempts on the way, at comparator 15 in the small range: an nfet S of 0.84 um with VM from a 20 kohm divider (VM drooped to 0.56 V, CR 0.27 LSB short at tt), VM from a follower (common mode -9.0 mV at tt, but the line cannot be boosted at the operating point, see below), a keeper with the stiffer ladder (-8.3 to -13 mV over the corners), S of 2.5 um (-3.0 to -0.1 mV, but 1.15 to 1.36% of charge), and S of 2 um with the low-Vt dummy (-2.9, +1.6 and +7.9 mV at ss, tt and ff). A regular-Vt dummy left 1.1 to 1.3% of charge and no dummy 1.6 to 1.7%.
+Still open: the held and CR common modes differ by -5.6 to +13.7 mV over the corners and ranges, against the plan's 2 mV, because VM and the dummy follow the process corner. That leaves 0.31 LSB of threshold error at ff in the large range. CR also ends tracking 0.002 to 0.045 LSB from its taps against 0.01 LSB, mostly from the ladder's own disturbance.
+
+## Boosted gate line at the operating point
+The operating point cannot boost PHI_S. At ss the line sat at 1.47 V, the nfet S was nearly off, and CR settled by leakage to 0.965 V against a 1.109 V tap. In the first cycle thirty CRs recharged from there and pulled the ladder by 1.2 LSB.
+Fix: a minimum pfet in each sampler, gated by PHI_SB, keeps CR on its tap at the operating point.
+
+## Bootstrap in every sampler draws its charge from the taps
+A bootstrapped S in every sampler, a scaled copy of the main switch, took about 27 fC of boost charge a cycle from each tap, and the ladder's common mode sagged by 10 to 22 mV during tracking.
+Fix: one boosted line for all samplers, charged from its own VM node.
+
+## Select lines of the core floating in the benches
+On the long core instance line of the slice bench, ngspice replaced the node vdd by the parameter, as it does after many uses on one line. The P15 selector was then nearly open, and its node sat 5.5 mV above its tap.
+Fix: benches feed the select lines from their own rail, vsel.
 
 ## Common-mode sensitivity (open)
-The cm bench reads a threshold shift of 0.78 to 1.19 mV per mV of input common mode over the corners (0.93 at comparator 15 at tt), so a 10 mV common-mode error costs about 0.3 LSB in the small range. The trim step seen at the comparator is also 0.27 to 0.29 LSB against a tap step of 0.25 LSB. The four-input pair causes most of it (0.58 mV per mV for one comparator from ideal sources), because the threshold scales as the reference difference over the overdrive. The same scratch runs cut it to 0.60 in the full converter with the tail split between the input pair and the reference pair (7 ps slower at ss, energy unchanged), and to 0.46 for one comparator with 3/1.0 input devices (76 ps slower). None of the sizings tried comes near the own row's 0.05 mV per mV. That needs the references' common mode to follow the held common mode, or a switched-capacitor subtraction of input and reference, and neither has been simulated.
+The cm bench reads a threshold shift of 0.78 to 1.19 mV per mV of input common mode over the corners (0.93 at comparator 15 at tt), so a 10 mV common-mode error costs about 0.3 LSB in the small range. The trim step seen at the comparator was 0.27 to 0.29 LSB against a tap step of 0.25 LSB, and with the boosted switch S it reads 0.246 to 0.258 LSB at tt. The four-input pair causes most of it (0.58 mV per mV for one comparator from ideal sources), because the threshold scales as the reference difference over the overdrive. The same scratch runs cut it to 0.60 in the full converter with the tail split between the input pair and the reference pair (7 ps slower at ss, energy unchanged), and to 0.46 for one comparator with 3/1.0 input devices (76 ps slower). None of the sizings tried comes near the own row's 0.05 mV per mV. That needs the references' common mode to follow the held common mode, or a switched-capacitor subtraction of input and reference, and neither has been simulated.
 Fix: not made yet. The own row stands in the pending list with its best figure.
 
 ## Replica path short of its taps
 The first calpath bench read 0.96 LSB at tt, 2.4 LSB at ss and 0.39 LSB at ff between the calibration path and the 50 ohm path, against 0.05 LSB. The replica pair reopened at every CLK rise, and each opening and each start of tracking drew about 50 mV of charge from the multiplexer nodes, whose tap paths measured 1.3 to 2.8 kohm. Tracking for 2.2 ns a cycle left the hold nodes 22 to 53 mV short of their taps, and the pumping pulled the ladder's common mode down by about 110 mV.
-Fix: clock_gen drives the replica phase as NOR(PHI_C, KEN) without CLK, so the replica pair tracks for all four tracking cycles and opens when CAL_TRACK falls. The same bench reads 0.012 LSB at tt, 0.42 LSB at ss and 0.062 LSB at ff in the CI run. At ss the hold nodes still end the four tracking cycles about 12 mV short of their taps after the previous firing, and a multiplexer four times wider made that worse (0.56 LSB), so the multiplexer's resistance is not the cause. That part stays open in the pending list. The opening is then set by the logic's CAL_TRACK edge, not by CLK, which is harmless for a static calibration input.
+Fix: clock_gen drives the replica phase as NOR(PHI_C, KEN) without CLK, so the replica pair tracks for all four tracking cycles and opens when CAL_TRACK falls. The same bench reads 0.012 LSB at tt, 0.42 LSB at ss and 0.062 LSB at ff in the CI run. At ss the hold nodes still end the four tracking cycles about 12 mV short of their taps after the previous firing, and a multiplexer four times wider made that worse (0.56 LSB), so the multiplexer's resistance is not the cause. The opening is then set by the logic's CAL_TRACK edge, not by CLK, which is harmless for a static calibration input. The rest of that difference had two causes of its own, described in the next entry.
 
-## Threshold gain error and missing end codes at ff (open)
-The ramp at nominal trim puts every threshold about 12.5% further from zero than its taps at tt (comparator 15 at 246 mV against 218.75 mV in the small range, 492 mV against 437.5 mV in the large range) and about 14.5% at ff. In the large range at ff comparators 1 and 15 then lie beyond the 0.5 V full scale, so codes 0 and 15 never appear. The gain error is the threshold-proportional part of comparator 15's systematic offset: the hold node's common mode drops when the NMOS switches open while CR's rises, and the comparator's common-mode sensitivity turns that into a shift in proportion to the threshold, to which switch S adds its signal-dependent charge. Calibration removes it, but the ramp runs at nominal trim.
-Fix: not made yet. It belongs with the common-mode step at opening (see the systematic offset above), and the ramp row at every corner stands in the pending list.
+## Calibration path settling through the ladder
+The calpath bench read 0.42 LSB at ss, with the hold nodes 11.6 mV short of their taps after four tracking cycles. Each firing lowers the hold nodes by 60 to 150 mV, and the replica pair recharges them from the ladder, so the current flows through the ladder as well as the multiplexer. While it flowed, T(28) sagged by 13 mV and T0 by 10 mV at the end of tracking, and the hold nodes settled toward those lowered taps with a time constant near 10 ns. A wider multiplexer moved more of the drop into the ladder, which is why it made the difference larger. At the opening, the replica's bottom-plate pull-down on PHIB dragged the multiplexer node down by about 285 mV through XMI while the sampling device was still on, so the hold nodes opened 16 to 18 mV lower in common mode than in conversion, and the ladder was still 7.5 mV low when the comparators fired.
+Fix: the multiplexer gates are 6 um pairs (near 3 kohm from the references to the hold node at ss, time constant near 4 ns). The replica pair is the cell replica_switch, whose bottom plate is pulled down by BL after the gate has fallen. A decision takes N_SETTLE = 10 cycles with 6 tracking cycles, defined once in benches/calibration_timing.spice. At ss comparator 15 reads 0.026 LSB with a hold error of 0.08 mV. Twenty tracking cycles read 0.17 LSB with the old reference samplers, and twelve of sixteen read 0.025 LSB.
+Still open: at ff a differential step about 1.9 mV larger than the main switches' remains (0.073 LSB at comparator 15). A 1.2 or 2.4 pF capacitor on the multiplexer output cut that to 0.035 and 0.028 LSB, but moved the held common mode 9.8 and 12.7 mV from conversion, so it was not kept.
+
+## Ladder unit too short for Magic's rules
+Magic's full rules flagged every res_high_po strip of the drawn core (P+poly.1a, 128 markers). Magic takes the resistor body as the marked length less a 0.08 um contact surround at each end, so a 0.5 um unit measured 0.34 um against its 0.35 um rule. The KLayout deck passed the same layout.
+Fix: every ladder unit is 0.51 um long, which raises each unit by about 1% and leaves the ratios alone.
+
+## Decision time of the drawn core (open)
+The first drawn core could not decide in the decision bench, because D14 was still low at the end of the window even 64 mV above nominal. The channel wiring put 40 to 60 fF on each fast comparator node (xa, xb, outp, outn, set, rst, Q, QB), where the schematic has only a few femtofarads of device capacitance, and adjacent tracks coupled outp to outn by 6 fF.
+Fix so far: each StrongARM stands in one row, so its drains meet on one channel. Spines run in corridors between the devices, and the switch S phases and reference nets run down the axis. The two halves of a pair keep an empty track between them, the output stage and SR latch are mirrored about a corridor, and tracks are the minimum width. Seven layout versions took the extracted decision time at ss from no decision to 2.04 ns, against 1.36 ns on the schematic and the 2.0 ns limit. The remaining 10 to 14 fF on each fast node sets it.
+
+## Comparator 15's threshold moves on the extracted core (open)
+With the extracted core, the decision bench finds comparator 15's trip point at 189.8 mV, against 223.1 mV on the schematic (nominal 218 mV, small range, ss). The reference difference just before firing agrees within 2 mV, so the shift arises when the comparator fires. Candidate causes are the 25 fF of wiring on RP15 and RN15, which sits on the 83 fF CR and upsets the CH/15 balance, and the unequal wiring on outp and outn. Neither has been isolated, so the converter's configuration still simulates the core's schematic.
+
+## Simulator settings of the ramp
+A ramp run took 36.5 minutes at ss in CI, against a 20-minute ceiling. Side-by-side runs of the whole 256-clock ramp at tt on the first reference path, one thread each on a loaded machine, compared three settings. The present one (20 ps maximum step) took 69,496 time points and about 45 minutes. reltol = 3e-3 with trtol = 15 and a 50 ps maximum step took 29,680 points and 24.6 minutes, and moved 8 of 15 thresholds inward by one ramp step (1.95 mV) in the small range and 3 in the large range. A 50 ps maximum step alone took 35,918 points and 27.6 minutes, matched the small range exactly and moved 10 of 15 thresholds outward by one step (3.9 mV) in the large range. The ramp's samples fall on the nominal thresholds (16 a LSB from -8 LSB), so a threshold that sits near its tap is decided by differences far below 0.02 LSB, and neither setting passes a side-by-side comparison. The 20 ps step stays. The progress pauses that the ramp now makes (ngspice stop and resume at every eighth of the ramp) gave the same codes, thresholds and power as a run without them in the large range at tt.
+The boosted reference path then took 68 minutes a ramp run at tt and 80 at ff on the loaded machine, partly from the selector gates doubled as separate instances. The selector gates are now one 4 um pair a tap (tg_switch), the same circuit with half the devices to evaluate.
