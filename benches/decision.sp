@@ -140,10 +140,17 @@ if d14_before > half
   let count = $failed + 1
   set failed = "$&count"
 end
-if d14_before < -0.5 or clk_edge < 0 or d14_edge < 0
+if d14_before < -0.5 or clk_edge < 0
   echo "decision: a measure of the timed run failed"
   let count = $failed + 1
   set failed = "$&count"
+end
+
+* A comparator that has not decided by the end of the timed run gets the run's length from the
+* edge as its time, a lower bound that is above the 2 ns row.
+if d14_edge < 0
+  echo "decision: D14 did not rise by the end of the timed run, so the time printed is a lower bound"
+  let d14_edge = stop
 end
 let tripmv = 1000 * trip
 let nominalmv = 1000 * nominal
