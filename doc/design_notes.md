@@ -63,7 +63,7 @@ Fix: clock_gen drives the replica phase as NOR(PHI_C, KEN) without CLK, so the r
 ## Calibration path settling through the ladder
 The calpath bench read 0.42 LSB at ss, with the hold nodes 11.6 mV short of their taps after four tracking cycles. Each firing lowers the hold nodes by 60 to 150 mV, and the replica pair recharges them from the ladder, so the current flows through the ladder as well as the multiplexer. While it flowed, T(28) sagged by 13 mV and T0 by 10 mV at the end of tracking, and the hold nodes settled toward those lowered taps with a time constant near 10 ns. A wider multiplexer moved more of the drop into the ladder, which is why it made the difference larger. At the opening, the replica's bottom-plate pull-down on PHIB dragged the multiplexer node down by about 285 mV through XMI while the sampling device was still on, so the hold nodes opened 16 to 18 mV lower in common mode than in conversion, and the ladder was still 7.5 mV low when the comparators fired.
 Fix: the multiplexer gates are 6 um pairs (near 3 kohm from the references to the hold node at ss, time constant near 4 ns). The replica pair is the cell replica_switch, whose bottom plate is pulled down by BL after the gate has fallen. A decision takes N_SETTLE = 10 cycles with 6 tracking cycles, defined once in benches/calibration_timing.spice. At ss comparator 15 reads 0.026 LSB with a hold error of 0.08 mV. Twenty tracking cycles read 0.17 LSB with the old reference samplers, and twelve of sixteen read 0.025 LSB.
-Still open: at ff a differential step about 1.9 mV larger than the main switches' remains (0.073 LSB at comparator 15). A 1.2 or 2.4 pF capacitor on the multiplexer output cut that to 0.035 and 0.028 LSB, but moved the held common mode 9.8 and 12.7 mV from conversion, so it was not kept.
+Still open: at ff a differential step about 1.9 mV larger than the main switches' remains (0.073 LSB at comparator 15 in the scratch run, 0.085 LSB in the clean-clone CI run after the selector gates were merged and the ladder units lengthened). A 1.2 or 2.4 pF capacitor on the multiplexer output cut that to 0.035 and 0.028 LSB, but moved the held common mode 9.8 and 12.7 mV from conversion, so it was not kept.
 
 ## Ladder unit too short for Magic's rules
 Magic's full rules flagged every res_high_po strip of the drawn core (P+poly.1a, 128 markers). Magic takes the resistor body as the marked length less a 0.08 um contact surround at each end, so a 0.5 um unit measured 0.34 um against its 0.35 um rule. The KLayout deck passed the same layout.
