@@ -21,7 +21,7 @@ R4-5). The status column says what CI runs today.
      - A trim split between the two sides moved the reference common mode by half a step, so odd and even trim steps differed and the first-flip DNL reached 0.29 to 0.43 LSB.
      - serious
      - Taps are spaced LSB/8 and both sides move together, so REFP_k + REFN_k is 2 VCM at every code. The selectors are 11:1 on each side.
-     - cm bench, codes 0 and +1 at comparators 1, 8 and 15 (runs in CI; the trim step seen at the comparator is 0.27 to 0.29 LSB against 0.25)
+     - cm bench, codes 0 and +1 at comparators 1, 8 and 15 (runs in CI; the trim step seen at the comparator is 0.232 to 0.262 LSB against 0.25)
    * - DR-02
      - The four-input comparator turns a 10 mV input common-mode error into up to 0.6 LSB at comparator 15, far above the plan's budget.
      - serious
@@ -31,7 +31,7 @@ R4-5). The status column says what CI runs today.
      - Fifteen input gates divide the floating hold node by about 15% when they fire, while the ladder re-drives the reference gates, so comparators 1 and 15 spend most of their trim range on it.
      - serious
      - Each reference gate sits on its own sampled capacitor CR of CH/15 (ref_sampler), isolated while the comparators fire, so both inputs see the same division.
-     - slice bench, nominal-code offset of comparators 14 and 15 (runs in CI; comparator 15 sits two to three and a half steps high, so the one-step target is open and pending)
+     - slice bench, nominal-code offset of comparators 14 and 15 (runs in CI; the mean offset of comparator 15 over 20 seeds is +1.5 to +9.1 mV over the corners, within one 7.8 mV step except at ss)
    * - DR-04
      - At comparator 15 the other fourteen comparators kick the hold node one way by about 7.7 mV, and a bench at the centre comparator would see the benign case.
      - serious
