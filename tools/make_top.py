@@ -119,7 +119,8 @@ def netlist():
     out += wrap(["XCORE", *core_ports(), "core"])
 
     # wire loads
-    # The selected-tap nets inside the core have none, because its layout carries its own wiring.
+    # The selected-tap nets inside the core have none, because its extraction carries its own wiring.
+    # Its schematic carries none either, so a run on the core's schematic lacks those 5 fF.
     out += ["", "* estimated wire loads"]
     out += [f"CW_{net} {net} VSS {farads}f" for net, farads in WIRE_FF.items()]
     out += [f"CW_{name} {name} VSS {TAP_WIRE_FF}f" for name in taps]
