@@ -30,22 +30,50 @@ SELECTOR_PITCH = 5.6
 UNIT_PITCH = 6.5
 CR_PITCH = 10.0
 CR_START = 10.5
-SLICE_START = 1.5
+SLICE_START = 4.5
 # the comparators leave a corridor at the axis for the spines of their own nets
 COMPARATOR_START = 14.0
 
 
-# nets whose wiring must load both sides alike; the comparator's later stages are mirrored instead
+def pairs(*stems):
+    return [(tuple(f"{left}{k}" for k in (14, 15)), tuple(f"{right}{k}" for k in (14, 15))) for left, right in stems]
+
+
+# Pairs whose halves must load both sides of a comparator alike, listed from the inside of a
+# nest out, each level holding the same half of both comparators, with the net that may lie
+# between the halves. The comparators' middle nets (the tail between the drains, PHI_C between
+# the gates) move both halves alike.
+NESTS = [
+    ((), pairs(("RP", "RN")) + [(("HOLDN",), ("HOLDP",))]),
+    (("tail14", "tail15", "PHI_C"), pairs(("xa", "xb"), ("outn", "outp"), ("set", "rst"), ("qm2", "qm1"))
+     + [(("DB13", "DB14"), ("D13", "D14"))]),
+]
+COMPARATOR_NEST = {name for lefts, rights in NESTS[1][1] for name in lefts + rights}
+# interleaved halves, which share one span
+SHARED_SPANS = ("xa", "xb", "RP", "RN", "HOLDP", "HOLDN")
+# Extra track length in the drains' channel, in um, towards the axis (positive) or away from it.
+# It gives xa the coupling that xb has to the supply tracks below it, and outp what outn has to
+# its neighbours, both read from Magic's extraction (0.09 fF a um).
+TRIMS = {"xa": 4.8, "outp": -4.0}
 PARTNERS = {}
-for k in (14, 15):
-    for left, right in (("xa", "xb"), ("RP", "RN")):
-        PARTNERS[f"{left}{k}"], PARTNERS[f"{right}{k}"] = f"{right}{k}", f"{left}{k}"
-PARTNERS.update(HOLDP="HOLDN", HOLDN="HOLDP")
+MIDDLES = {}
+for middle, levels in NESTS:
+    for lefts, rights in levels:
+        for left, right in zip(lefts, rights):
+            PARTNERS[left], PARTNERS[right] = right, left
+    for net in middle:
+        MIDDLES[net] = [[name for name in lefts + rights if net == "PHI_C" or name.endswith(net[-2:])]
+                        for lefts, rights in levels]
 COMPARATOR_ROWS = ("comparators",)
 # The switch S phases run down the axis, between the two slices' samplers.
 # The reference nets run beside them from their samplers and capacitors to their comparator.
-CENTRE_SPINES = {"PHI_S": 1.0, "PHI_SB": -1.0, "RP15": 2.2, "RN15": 3.2, "RP14": -2.2, "RN14": -3.2}
-CORRIDOR_START = 4.4
+CENTRE_SPINES = {"PHI_S": 0.7, "PHI_SB": -0.7, "RP15": 2.3, "RN15": 4.7, "RP14": -2.3, "RN14": -4.7}
+# Each reference spine runs between two spines of the hold net on its own comparator side, which
+# keep the switch phases off it. Its wiring then loads it towards the hold node, whose kickback it
+# shares, and not towards ground, which would upset the CH/15 balance of CR.
+SHIELDS = [("HOLDN", 1.5, "RP15"), ("HOLDN", 3.1, "RP15"), ("HOLDP", 3.9, "RN15"), ("HOLDP", 5.5, "RN15"),
+           ("HOLDN", -1.5, "RP14"), ("HOLDN", -3.1, "RP14"), ("HOLDP", -3.9, "RN14"), ("HOLDP", -5.5, "RN14")]
+CORRIDOR_START = 5.8
 
 
 def snap(value):
@@ -142,6 +170,7 @@ class Row:
         self.y = 0.0
         self.nwell = []
         self.corridors = []
+        self.spines = {}
         self.implant = None
 
     def add(self, item):
@@ -308,18 +337,28 @@ def capacitor_row(layout, side, row):
 
 def packed(layout, row, kinds_and_nets, k, sign, start):
     """Place devices side by side from the axis outwards, neighbouring pfets in one well."""
-    x, well = start, None
+    x, well, flip = start, None, False
     for kind, nets in kinds_and_nets:
+        if kind == "mirror":
+            flip = not flip
+            continue
         if kind == "corridor":
             if well:
                 row.nwell.append(sorted((sign * well[0], sign * well[1])))
                 well = None
-            row.corridors.append((x + 0.4, x + nets - 0.4))
-            x += nets
+            width, names = nets
+            row.corridors.append((x + 0.4, x + width - 0.4))
+
+            # named spines stand evenly about the middle of the space between the devices
+            middle = x + (width - GAP) / 2
+            for index, net in enumerate(names):
+                name = net if net.isupper() else f"{net}{k}"
+                row.spines[name] = snap(sign * (middle + (index - (len(names) - 1) / 2) * SPINE_PITCH))
+            x += width
             continue
         width = layout.devices[kind].bounding_box()[1][0] - layout.devices[kind].bounding_box()[0][0]
         named = {terminal: net if net.isupper() else f"{net}{k}" for terminal, net in nets.items()}
-        row.add(Mos(layout, kind, sign * (x + width / 2), named, sign < 0))
+        row.add(Mos(layout, kind, sign * (x + width / 2), named, (sign < 0) != flip))
         if kind.startswith("p"):
             well = (well[0] if well else x, x + width)
         elif well:
@@ -335,7 +374,8 @@ def comparator_rows(layout, row):
     """Comparators 15 (right) and 14 (mirrored left), each in one row from its input quad to its SR latch.
 
     One row keeps every drain node of the comparator on the channel below it and every gate on the
-    channel above, so its fast nodes need no spine across other rows."""
+    channel above, so its fast nodes need no spine across other rows. Beyond the quad the row is
+    its own mirror image about the corridor of the outputs' spines, device for device."""
     for k, sign in ((15, 1), (14, -1)):
         q, qb = f"D{k - 1}", f"DB{k - 1}"
 
@@ -346,28 +386,30 @@ def comparator_rows(layout, row):
         d = ("quad", {"g": f"RP{k}", "s": "tail", "d": "xb", "b": "VSS"})
         t = ("n2", {"g": "PHI_C", "s": "VSS", "d": "tail", "b": "VSS"})
         packed(layout, row, [
+            a, b, c, d, t, t, d, c, b, a,
             ("p05", {"g": "PHI_C", "s": "VDD", "d": "xa", "b": "VDD"}),
             ("p05", {"g": "PHI_C", "s": "VDD", "d": "xb", "b": "VDD"}),
-            a, b, c, d, t, t, d, c, b, a,
 
-            # latch and output half of the set side, mirrored about a corridor by the reset side
+            # SR latch, output inverters and regenerative pair, mirrored about the outputs' corridor
             ("p2", {"g": q, "s": "qm2", "d": qb, "b": "VDD"}),
             ("p2", {"g": "set", "s": "VDD", "d": "qm2", "b": "VDD"}),
             ("n1", {"g": q, "s": "VSS", "d": qb, "b": "VSS"}),
             ("n1", {"g": "set", "s": "VSS", "d": qb, "b": "VSS"}),
-            ("corridor", 3.4),
+            ("corridor", (2.0, [q, "set"])),
             ("n05", {"g": "outn", "s": "VSS", "d": "set", "b": "VSS"}),
             ("p1", {"g": "outn", "s": "VDD", "d": "set", "b": "VDD"}),
             ("p06", {"g": "PHI_C", "s": "VDD", "d": "outn", "b": "VDD"}),
             ("p1", {"g": "outp", "s": "VDD", "d": "outn", "b": "VDD"}),
             ("latchn", {"g": "outp", "s": "xa", "d": "outn", "b": "VSS"}),
-            ("corridor", 4.4),
+            ("corridor", (2.0, ["outn", "outp"])),
+            # the reset side's devices are drawn mirrored, so that its contacts face the corridor too
+            ("mirror", None),
             ("latchn", {"g": "outn", "s": "xb", "d": "outp", "b": "VSS"}),
             ("p1", {"g": "outn", "s": "VDD", "d": "outp", "b": "VDD"}),
             ("p06", {"g": "PHI_C", "s": "VDD", "d": "outp", "b": "VDD"}),
             ("p1", {"g": "outp", "s": "VDD", "d": "rst", "b": "VDD"}),
             ("n05", {"g": "outp", "s": "VSS", "d": "rst", "b": "VSS"}),
-            ("corridor", 3.4),
+            ("corridor", (2.0, ["rst", qb])),
             ("n1", {"g": "rst", "s": "VSS", "d": q, "b": "VSS"}),
             ("n1", {"g": qb, "s": "VSS", "d": q, "b": "VSS"}),
             ("p2", {"g": "rst", "s": "VDD", "d": "qm1", "b": "VDD"}),
@@ -385,24 +427,59 @@ class Channel:
         self.height = 0.0
 
     def arrange(self, spans, ranks):
-        """Pack tracks: nets that do not overlap share a track, and the halves of a pair stay close.
+        """Pack tracks: nets that do not overlap share a track, and the halves of a pair lie alike.
 
         Nets reached only from the row above lie at the top, those reached only from the row
-        below at the bottom, so that every stub is short."""
-        bundles, seen = [], set()
-        for net in self.nets:
-            if net in seen:
+        below at the bottom, so that every stub is short. Mirrored halves that stand apart share
+        one track. Interleaved halves lie mirrored about a middle track, so that each has the nets
+        of its own side as neighbours at the same distances."""
+        bundles = []
+        for middle, nest in NESTS:
+            shared, split = [], []
+            for lefts, rights in nest:
+                left = tuple(net for net in lefts if net in self.nets)
+                right = tuple(net for net in rights if net in self.nets)
+                if not (left and right):
+                    continue
+                if all(spans[a][1] + 0.4 < spans[b][0] or spans[b][1] + 0.4 < spans[a][0]
+                       for a in left + right for b in left + right if a < b):
+                    shared.append((left + right,))
+                else:
+                    split.append((left, right))
+            if not (shared or split):
                 continue
-            partner = PARTNERS.get(net)
-            # a pair keeps an empty track between its halves, against their cross coupling
-            group = [net, None, partner] if partner in self.nets else [net]
-            names = [name for name in group if name]
-            seen.update(names)
+            names = [net for group in shared for net in group[0]] + [net for left, right in split for net in left + right]
+            centre = tuple(net for net in middle if net in self.nets)
+            if not middle:
+                bundles.append([left for left, _ in reversed(split)] + [()] + [right for _, right in split])
+                continue
+
+            # The innermost interleaved level lies about the middle track beyond the shared tracks, with
+            # empty tracks about PHI_C. Any other interleaved level crosses over between them, where
+            # the stubs of both sides pass it alike.
+            below = min(ranks[net] for net in names) == 0
+            inner = [split[0][0], *[()] * (not below), centre, *[()] * (not below), split[0][1]] if split else []
+            crossing = [group for left, right in split[1:] for group in ((), left, (), right)]
+            if below:
+                bundles.append([group[0] for group in shared] + crossing + ([(), *inner, ()] if inner else []))
+            else:
+                bundles.append(inner + crossing + [group[0] for group in reversed(shared)])
+
+        for net in self.nets:
+            if any(net in group for bundle in bundles for group in bundle):
+                continue
+            bundles.append([(net,)])
+
+        # spans and ranks of the bundles
+        ranked = []
+        for bundle in bundles:
+            names = [name for group in bundle for name in group]
             low = min(spans[name][0] for name in names)
             high = max(spans[name][1] for name in names)
-            bundles.append((min(ranks[name] for name in names), low, high, group))
+            ranked.append((min(ranks[name] for name in names), low, high, bundle))
+
         lanes = []
-        for rank, low, high, group in sorted(bundles, key=lambda bundle: bundle[:2]):
+        for rank, low, high, group in sorted(ranked, key=lambda bundle: bundle[:2]):
             for lane in lanes:
                 if lane["rank"] == rank and lane["size"] == len(group) and all(
                         low > other_high + 1.0 or high < other_low - 1.0 for other_low, other_high in lane["spans"]):
@@ -412,11 +489,17 @@ class Channel:
                 lanes.append(lane)
             lane["spans"].append((low, high))
             lane["nets"].append(group)
+
+        # the comparators' nest lies next to their row, above it and below it alike
+        def order(lane):
+            nested = any(name in COMPARATOR_NEST for group in lane["nets"] for names in group for name in names)
+            return (lane["rank"], (-1 if lane["rank"] == 0 else 1) if nested else 0)
+
         index = 0
-        for lane in sorted(lanes, key=lambda lane: lane["rank"]):
+        for lane in sorted(lanes, key=order):
             for group in lane["nets"]:
-                for offset, net in enumerate(group):
-                    if net:
+                for offset, names in enumerate(group):
+                    for net in names:
                         self.lanes[net] = index + offset
             index += lane["size"]
         self.count = index
@@ -463,11 +546,39 @@ def build(devices):
     spines = place_spines(order, channels, pins, reach)
 
     # track spans, each pair as long as its longer half
-    def span(channel, net):
-        xs = [p.x for p in reach[net] if p.channel is channel] + spines.get(net, [])
+    def own(channel, names):
+        return [p.x for name in names for p in reach[name] if p.channel is channel] + \
+            [x for name in names for x in spines.get(name, [])]
+
+    def span(channel, net, trimmed=True):
+        xs = own(channel, [net])
         partner = PARTNERS.get(net)
         if partner in channel.nets:
-            xs += [p.x for p in reach[partner] if p.channel is channel] + spines.get(partner, [])
+            others = own(channel, [partner])
+            if net.rstrip("0123456789") in SHARED_SPANS:
+                # interleaved halves share one span, and the drains reach past the regenerative pair
+                xs += others
+                if net.startswith("x"):
+                    xs += own(channel, [name for name in (f"outn{net[-2:]}", f"outp{net[-2:]}") if name in channel.nets])
+            else:
+                # mirrored halves get the longer half's length, grown away from each other
+                grow = max(others) - min(others) - (max(xs) - min(xs))
+                if grow > 0:
+                    outward = 1 if sum(xs) / len(xs) > sum(others) / len(others) else -1
+                    xs.append(max(xs) + grow if outward > 0 else min(xs) - grow)
+
+        # a trimmed half runs on by its trim in the drains' channel, towards the axis or away from it
+        trim = TRIMS.get(net.rstrip("0123456789"), 0.0)
+        if trimmed and trim and f"tail{net[-2:]}" in channel.nets:
+            inward = (trim > 0) == (sum(xs) > 0)
+            xs.append(min(xs) - abs(trim) if inward else max(xs) + abs(trim))
+
+        # a nest's middle net runs as far as the innermost halves that it separates
+        for level in MIDDLES.get(net, []):
+            inner = [name for name in level if name in channel.nets]
+            if inner:
+                xs += [x for name in inner for x in span(channel, name, trimmed=False)]
+                break
         return (min(xs) - 0.25, max(xs) + 0.25)
 
     # tracks and vertical positions
@@ -502,8 +613,21 @@ def build(devices):
     # stubs from each pin to its track
     for pin in pins:
         y = pin.channel.track(pin.net)
+
+        # A half of a pair, and a nest's middle net, reach across the far half's track too, so that
+        # the stubs on both sides of a nest have the same length and cross the same tracks.
+        end = y
+        others = [PARTNERS.get(pin.net)]
+        for level in MIDDLES.get(pin.net, []):
+            if any(name in pin.channel.lanes for name in level):
+                others += level
+                break
+        others = [pin.channel.track(name) for name in others if name in pin.channel.lanes]
+        if others:
+            end = min(y, min(others) - 0.2) if pin.way == "down" else max(y, max(others))
+
         if pin.way == "down":
-            layout.box(M1, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, y)
+            layout.box(M1, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, end)
             layout.box(M1, pin.x - 0.13, y - 0.16, pin.x + 0.13, y + 0.16)
             layout.square(VIA1, pin.x, y, 0.15)
             layout.box(M2, pin.x - 0.2, y - 0.16, pin.x + 0.2, y + 0.16)
@@ -519,7 +643,7 @@ def build(devices):
             layout.square(M2, pin.x, stack, 0.37)
             layout.square(VIA2, pin.x, stack, 0.2)
             layout.square(M3, pin.x, stack, 0.4)
-        layout.box(M3, pin.x - M3_STUB / 2, stack - 0.2, pin.x + M3_STUB / 2, y + 0.2)
+        layout.box(M3, pin.x - M3_STUB / 2, stack - 0.2, pin.x + M3_STUB / 2, end + 0.2)
         layout.square(VIA2, pin.x, y, 0.2)
         layout.square(M3, pin.x, y, 0.4)
         layout.box(M2, pin.x - 0.2, y - 0.185, pin.x + 0.2, y + 0.185)
@@ -541,17 +665,25 @@ def build(devices):
             for y in ys:
                 layout.square(VIA2, x, y, 0.2)
                 layout.box(M2, x - 0.2, y - 0.185, x + 0.2, y + 0.185)
+
+    # shields as long as the reference spines that they guard
+    for net, x, guarded in SHIELDS:
+        ys = [channel.track(guarded) for channel in channels if guarded in channel.nets]
+        layout.box(M3, x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2)
     return layout
 
 
 def place_spines(order, channels, pins, reach):
     """Spines for nets that reach more than one channel, each just beyond the rows it passes."""
     spines = {net: [x] for net, x in CENTRE_SPINES.items()}
+    for net, x, _ in SHIELDS:
+        spines.setdefault(net, []).append(x)
+    fixed = {net: x for row in order for net, x in row.spines.items()}
     for side in (1, -1):
         wanted = []
         for net, group in reach.items():
             reached = sorted({channels.index(pin.channel) for pin in group})
-            if len(reached) < 2 or not any(pin.x * side > 0 for pin in group) or net in CENTRE_SPINES:
+            if len(reached) < 2 or not any(pin.x * side > 0 for pin in group) or net in CENTRE_SPINES or net in fixed:
                 continue
             rows_passed = order[reached[0]:reached[-1] + 1]
             passed = [item for row in rows_passed for item in row.items]
@@ -567,7 +699,13 @@ def place_spines(order, channels, pins, reach):
         # metal3 stubs rising into a channel block it there
         placed = [(side * pin.x, channels.index(pin.channel), channels.index(pin.channel)) for pin in pins
                   if pin.way == "up" and side * pin.x > 0]
-        placed += [(side * x, 0, len(channels)) for x in CENTRE_SPINES.values() if side * x > 0]
+        placed += [(side * x, 0, len(channels)) for x in (*CENTRE_SPINES.values(), *(x for _, x, _ in SHIELDS))
+                   if side * x > 0]
+        for net, x in fixed.items():
+            if side * x > 0:
+                reached = sorted({channels.index(pin.channel) for pin in reach[net]})
+                placed.append((side * x, reached[0], reached[-1]))
+                spines[net] = [x]
         for corridors, _, net, first, last in sorted(wanted, key=lambda entry: (entry[0][0][0], entry[1])):
             for low, high in corridors:
                 x = low

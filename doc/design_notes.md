@@ -69,12 +69,14 @@ Still open: at ff a differential step about 1.9 mV larger than the main switches
 Magic's full rules flagged every res_high_po strip of the drawn core (P+poly.1a, 128 markers). Magic takes the resistor body as the marked length less a 0.08 um contact surround at each end, so a 0.5 um unit measured 0.34 um against its 0.35 um rule. The KLayout deck passed the same layout.
 Fix: every ladder unit is 0.51 um long, which raises each unit by about 1% and leaves the ratios alone.
 
-## Decision time of the drawn core (open)
-The first drawn core could not decide in the decision bench, because D14 was still low at the end of the window even 64 mV above nominal. The channel wiring put 40 to 60 fF on each fast comparator node (xa, xb, outp, outn, set, rst, Q, QB), where the schematic has only a few femtofarads of device capacitance, and adjacent tracks coupled outp to outn by 6 fF.
-Fix so far: each StrongARM stands in one row, so its drains meet on one channel. Spines run in corridors between the devices, and the switch S phases and reference nets run down the axis. The two halves of a pair keep an empty track between them, the output stage and SR latch are mirrored about a corridor, and tracks are the minimum width. Seven layout versions took the extracted decision time at ss from no decision to 2.04 ns, against 1.36 ns on the schematic and the 2.0 ns limit. The remaining 10 to 14 fF on each fast node sets it.
+## Decision time of the drawn core
+The first drawn core could not decide in the decision bench, because D14 was still low at the end of the window even 64 mV above nominal. The channel wiring put 40 to 60 fF on each fast comparator node, and adjacent tracks coupled outp to outn by 6 fF. Seven layout versions then brought the extracted time at ss to 2.05 ns.
+Fix: each comparator's latch, output inverters and regenerative pair mirror each other about a 2 um corridor that holds only the outn and outp spines. The xa and xb precharge pfets stand between the quad and the latch. Halves that stand apart share one track next to the row (outn and outp, set and rst, the pull-up midpoints), Q and QB cross over below them, and xa and xb lie on either side of the tail further out. The fast nodes now carry 9.1 fF (outn, outp), 5.1 fF (set, rst), 11.5 fF (Q, QB) and 17.7 fF (xa, xb, of which 6.9 fF to the tail). The decision bench reads 1.966 ns at ss on the extraction, against 1.354 ns on the schematic. With xa and xb on neighbouring tracks and no tail between them it read 1.906 ns at the same trip point, but its halves were 0.45 fF apart, and that layout was not kept.
 
 ## Comparator 15's threshold moves on the extracted core (open)
-With the extracted core, the decision bench finds comparator 15's trip point at 189.8 mV, against 223.1 mV on the schematic (nominal 218 mV, small range, ss). The reference difference just before firing agrees within 2 mV, so the shift arises when the comparator fires. Candidate causes are the 25 fF of wiring on RP15 and RN15, which sits on the 83 fF CR and upsets the CH/15 balance, and the unequal wiring on outp and outn. Neither has been isolated, so the converter's configuration still simulates the core's schematic.
+With the first drawn core the decision bench found comparator 15's trip point at 189.8 mV at ss, against 223.1 mV on the schematic. RP15's spine ran 1.2 um from the PHI_S spine and took 3.55 fF from it, against 0.62 fF on RN15 (RP14 took 3.46 fF from PHI_SB), so the falling PHI_S pulled RP15 down after S had opened. Removing only those capacitances from the extraction moved the trip point to 262.9 mV. The rest came from unequal loading of the comparator's own halves: removing the wiring on outp and outn, or on set, rst, Q and QB, moved it by -24 mV each, and on the tail by -9 mV. Measured sensitivities are 13.5 mV per fF on xa, 6.3 mV per fF on outn, and 34 mV per fF between outn and PHI_C.
+Fix: the reference spines run between spines of the hold net of their own comparator side, which keeps the switch phases off them, and the reference tracks lie between the hold tracks. Wiring between a reference and a hold node is harmless, because it shares the hold node's kickback. Each comparator is mirrored as in the previous entry, the stubs of both halves of a pair reach across the far half's track, and 4.8 um more track on xa and 4.0 um on outp balance what the channel leaves. The extracted halves now differ by 0.03 fF (xa, xb), 0.05 fF (outn, outp) and 0.04 fF to PHI_C.
+Still open: comparator 15 trips at 236.1 mV at ss and comparator 14 at 202.0 mV, 12.8 and 10.5 mV above the schematic. Loads on both halves move the trip point without any mismatch. On the schematic, 17 fF on both xa and xb raise it by 9.0 mV, 27 fF on the tail by 5.1 mV and 9.5 fF on each reference by 5.6 mV, while 9 fF on outn and outp move it by 0.3 mV. Wiring from a reference to ground upsets the CH/15 balance of CR by about 0.6 mV per fF, and about 9.6 fF remain on each reference. A CR about 9 fF smaller (5.93 um) took 5.6 mV off comparator 15 and 4.8 mV off comparator 14 on the extraction. The rest comes from the load on xa and xb.
 
 ## Simulator settings of the ramp
 A ramp run took 36.5 minutes at ss in CI, against a 20-minute ceiling. Side-by-side runs of the whole 256-clock ramp at tt on the first reference path, one thread each on a loaded machine, compared three settings. The present one (20 ps maximum step) took 69,496 time points and about 45 minutes. reltol = 3e-3 with trtol = 15 and a 50 ps maximum step took 29,680 points and 24.6 minutes, and moved 8 of 15 thresholds inward by one ramp step (1.95 mV) in the small range and 3 in the large range. A 50 ps maximum step alone took 35,918 points and 27.6 minutes, matched the small range exactly and moved 10 of 15 thresholds outward by one step (3.9 mV) in the large range. The ramp's samples fall on the nominal thresholds (16 a LSB from -8 LSB), so a threshold that sits near its tap is decided by differences far below 0.02 LSB, and neither setting passes a side-by-side comparison. The 20 ps step stays. The progress pauses that the ramp now makes (ngspice stop and resume at every eighth of the ramp) gave the same codes, thresholds and power as a run without them in the large range at tt.
