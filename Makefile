@@ -65,14 +65,14 @@ sizes: tables
 	$(PYTHON) tools/size_switches.py
 
 # main job: the whole converter's ramp at the typical corner, both ranges
-ramp: setup netlists
+ramp: setup netlists layout
 	@echo "ramp: whole converter at tt, both ranges, 256 clocks each, with progress at every eighth of the ramp"
 	@signoff sim $(CONFIG) ramp --corner tt & job=$$!; \
 	$(PYTHON) tools/follow_logs.py build/signoff/$(basename $(notdir $(CONFIG))).sim.ramp/spec/ramp $$job; \
 	wait $$job
 
 # one bench at one corner (make sim-slice CORNER=ss)
-$(addprefix sim-,$(BENCHES)): sim-%: setup netlists
+$(addprefix sim-,$(BENCHES)): sim-%: setup netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # tests

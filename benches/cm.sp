@@ -4,7 +4,7 @@ gazflash common-mode and code-step sensitivity of comparators 1, 8 and 15
 .csparam vcm=1.0
 .csparam swing=0.01
 .csparam narrow=0.032
-.csparam fine=0.008
+.csparam fine=0.004
 .csparam stop=7.6e-9
 
 * supply, references and small range
@@ -258,6 +258,8 @@ foreach k 1 8 15
   foreach case 0 1 2 3
 
     * select the code and centre the window on what is known so far
+    * Every search ends in a 0.125 mV bracket. The code +1 windows (4 mV each way) are four times
+    * the largest miss of their centres at ss (0.94 mV).
     let base = 4 * $kindex
     let pair = 2 * $kindex
     if $case = 0
@@ -284,13 +286,13 @@ foreach k 1 8 15
       let center = threshold[base] + nominal[pair + 1] - nominal[pair]
       let window = fine
       let common = vcm - swing
-      let steps = 7
+      let steps = 6
     end
     if $case = 3
       let center = threshold[base + 2] + threshold[base + 1] - threshold[base]
       let window = fine
       let common = vcm + swing
-      let steps = 7
+      let steps = 6
     end
 
     let lo = center - window

@@ -79,9 +79,10 @@ destroy all
 save clk d14 vdd
 
 * bisect the trip point of comparator 15
+* Eight steps leave a 0.5 mV bracket, so the timed overdrive is within 0.25 mV of 7.8 mV.
 let lo = nominal - window
 let hi = nominal + window
-repeat 10
+repeat 8
   let mid = (lo + hi) / 2
   let vp = vcm + mid / 2
   let vn = vcm - mid / 2

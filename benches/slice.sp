@@ -4,7 +4,11 @@ gazflash slice, threshold search of comparators 14 and 15 at the nominal code
 .csparam vcm=1.0
 .csparam lsb=0.03125
 .csparam window=0.064
-.csparam stop=7.6e-9
+.csparam steps=10
+.csparam warmup=3
+.csparam period=5e-9
+.csparam first_edge=0.2e-9
+.csparam read_delay=2.4e-9
 
 * supply, references and small range
 Vdd vdd 0 {vdd}
@@ -18,8 +22,8 @@ XLAD refp refn 0 vdd 0 tp33 tp32 tp31 tp30 tp29 tp28 tp27 tp26 tp25 tp24 tp23 tp
 + tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31 tn32 tn33 ladder
 
 * clock from 50 ohm, calibration inputs idle
-* The first cycle charges the boost capacitors and kicks the hold and reference nodes as the
-* cycle before would, and the second edge (5.2 ns) is judged.
+* The first three cycles charge the boost capacitors and bring the hold and reference nodes to
+* their steady kick. Judged at the second edge, comparator 15 read 2.5 mV low at tt.
 Vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 XCLK clk 0 0 0 phi_s phi_sb phi_m phi_mb phi_k phi_kb phi_c vdd 0 clock_gen
@@ -212,8 +216,22 @@ end
 destroy all
 save d13 d14 vdd
 
-* bisect each comparator's threshold at its nominal code
+* pause after every judged edge but the last
+let cycles = warmup + 2 * steps
+let cycle = warmup
+while cycle < cycles - 1
+  let pause = first_edge + cycle * period + read_delay
+  stop when time = $&pause
+  let cycle = cycle + 1
+end
+let finish = first_edge + (cycles - 1) * period + read_delay
+
+* Bisect each comparator's threshold at its nominal code, one step a clock cycle in one
+* transient. The input moves 2.4 ns after each edge, while the hold nodes are isolated, so the
+* cycle before a judged one samples the previous step's input. The search ends in a 0.125 mV
+* bracket, and its window also holds the extracted core's shift of about -33 mV.
 let threshold = vector(2)
+let cycle = warmup
 foreach k 14 15
   let slot = 11 * ($k - 14) + 5
   set slotname = "$&slot"
@@ -222,25 +240,32 @@ foreach k 14 15
   let hi = nominal + window
   let bit = $k - 1
   set bitname = "$&bit"
-  repeat 10
+  let iteration = 0
+  while iteration < steps
     let mid = (lo + hi) / 2
     let vp = vcm + mid / 2
     let vn = vcm - mid / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 100p $&stop
+    if cycle = warmup
+      tran 100p $&finish
+    else
+      resume
+    end
+
+    * judge only a transient that reached this step's pause
+    let expected = first_edge + cycle * period + read_delay
     let last = length(time) - 1
     set above = 0
     set ran = 0
-    if time[last] > stop * 0.999
+    if abs(time[last] - expected) < 1e-12
       set ran = 1
       if v(d$bitname)[last] > v(vdd)[last] / 2
         set above = 1
       end
     end
-    destroy all
     if $ran = 0
-      echo "slice: comparator $k: transient stopped early"
+      echo "slice: comparator $k: transient did not reach step $&iteration"
       let count = $failed + 1
       set failed = "$&count"
     end
@@ -249,6 +274,8 @@ foreach k 14 15
     else
       let lo = mid
     end
+    let cycle = cycle + 1
+    let iteration = iteration + 1
   end
 
   * reject a threshold outside the window

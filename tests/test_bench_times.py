@@ -70,3 +70,24 @@ def test_total_over_its_ceiling(tmp_path):
         make_run(tmp_path / "ramp" / f"ss_range_{index}", 0, 20 * 60)
     lines, _ = bench_times.report([tmp_path])
     assert any(line.startswith("total 320.0") and "over the ceiling" in line for line in lines)
+
+
+
+
+def test_queued_run_starts_at_its_log(tmp_path):
+    print("a run whose deck was written five minutes before its log")
+    folder = tmp_path / "memory" / "ss"
+    folder.mkdir(parents=True)
+    deck, log = folder / "run.sp", folder / "run.log"
+    deck.write_text("deck\n")
+    log.write_text("log\n")
+    now = log.stat().st_mtime
+    os.utime(deck, (now - 300, now - 300))
+    os.utime(log, (now + 60, now + 60))
+    born = bench_times.birth_time(log)
+    seconds = bench_times.times(tmp_path)["memory"]["ss"][0]
+    if born is None:
+        print("no creation times on this file system, so the deck's time stands in")
+        assert abs(seconds - 360) < 1
+    else:
+        assert abs(seconds - (now + 60 - born)) < 1 and seconds < 70

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bench run times from a signoff run"""
 
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -13,6 +14,16 @@ CEILING_MIN = {"ramp": 20, "slice": 1.2, "memory": 2, "calpath": 2, "cm": 2, "tr
 TOTAL_CEILING_MIN = 300
 
 
+def birth_time(path):
+    """Creation time of a file from GNU stat, or None where the file system does not keep it."""
+    try:
+        done = subprocess.run(["stat", "-c", "%W", str(path)], capture_output=True, text=True, check=True)
+        value = float(done.stdout.strip())
+    except (OSError, subprocess.CalledProcessError, ValueError):
+        return None
+    return value if value > 0 else None
+
+
 def stamps(point):
     """(first, last) file times of one run, or None without a log.
 
@@ -20,10 +31,19 @@ def stamps(point):
     stand in. Each run has one ngspice thread, so this is close to its CPU time.
     """
     files = [path for path in point.iterdir() if path.is_file()]
-    if not any(path.suffix == ".log" for path in files):
+    logs = [path for path in files if path.suffix == ".log"]
+    if not logs:
         return None
     times = [path.stat().st_mtime for path in files]
-    return min(times), max(times)
+    first, last = min(times), max(times)
+
+    # Start at the log's creation where the file system keeps it. signoff may write the decks of
+    # several benches before the first one runs, so a queued run's deck predates its start.
+    born = [birth_time(path) for path in logs]
+    born = [value for value in born if value is not None and first <= value <= last]
+    if born:
+        first = min(born)
+    return first, last
 
 
 def seconds(point):
