@@ -3,8 +3,8 @@ gazflash memory, threshold of comparator 15 after a previous sample at each end 
 .include ../cells/core.spice
 .csparam vcm=1.0
 .csparam lsb=0.03125
-.csparam window=0.016
-.csparam narrow=0.002
+.csparam window=0.032
+.csparam narrow=0.016
 .csparam stop=11.4e-9
 
 * supply, references and small range
@@ -211,8 +211,8 @@ destroy all
 save d14 vdd
 
 * bisect comparator 15 after a previous sample at -8 LSB, then at +8 LSB
-* Both searches end in a 0.125 mV bracket. The second window (2 mV each way) covers twice the
-* row's 0.03 LSB.
+* Both searches end in a 0.125 mV bracket. The second window (16 mV each way) holds a memory of
+* half an LSB, so a large memory is measured rather than reported as a failed search.
 let threshold = vector(2)
 foreach case 0 1
   let previous = (16 * $case - 8) * lsb
@@ -220,11 +220,11 @@ foreach case 0 1
   if $case = 0
     let center = nominal
     let span = window
-    let steps = 8
+    let steps = 9
   else
     let center = threshold[0]
     let span = narrow
-    let steps = 5
+    let steps = 8
   end
   let lo = center - span
   let hi = center + span

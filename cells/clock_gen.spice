@@ -32,24 +32,18 @@ XSIP SI SR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XSON SP SI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ SP only drives the driver's P node
 XSOP SP SI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* base VM of the boosted driver
-* VM sits near 2.6 times the Vgs of a weak-inversion nfet, at 0.81, 0.60 and 0.34 V at ss, tt
-* and ff. The charge of each switch S then grows from ss to ff about as much as the main switches'
-* does, so CR's opening step follows the hold node's. A low-Vt follower from VDD supplies the boost
-* charge, which must never come from a ladder tap.
-XVF VDD VG VM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sources about 0.1 mA of boost charge, low Vt for headroom at ss
-XRG VDD VG VSS sky130_fd_pr__res_high_po w=0.69 l=400  $ about 190 kohm, a few uA into the sensor
-XCVG VSS VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.3 pF, dominant pole of the VM loop
-XRA VM VX VSS sky130_fd_pr__res_high_po w=0.69 l=40  $ VX at 0.38 VM, about 20 uA of bias with XRB
-XRB VX VSS VSS sky130_fd_pr__res_high_po w=0.69 l=24
-XMS VG VX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide so it stays in weak inversion and follows the corner
+* reference near VCM for the boosted driver
+* A follower from VDD supplies the boost charge, which must never come from a ladder tap. VM sits
+* at 0.75, 0.9 and 1.03 V at ss, tt and ff.
+XVF VDD VDD VM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sources about 0.1 mA of boost charge with 0.1 V of droop
+XRVL VM VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80  $ about 40 kohm, 25 uA of bias
 XCVM VSS VM VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 1.3 pF holds VM through the boost edge
 
 * boosted gate line PHI_S, VM plus about 0.83 VDD while tracking
 * The switches S take their gate from here, so their overdrive does not follow VDD - tap and
 * stays high at ss. This is the bootstrap switch's topology with VM as its input, scaled for
-* thirty switch gates and 100 fF of wire. PHI_S peaks at 2.29, 2.17 and 2.01 V at ss, tt and ff,
-* which leaves at most 1.55 V across an S gate at the lowest tap.
+* thirty switch gates and 100 fF of wire. PHI_S peaks at 2.25, 2.44 and 2.62 V at ss, tt and ff,
+* which leaves at most 1.88 V across an S gate at the lowest tap.
 XBC BTOP BBOT sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF, boost ratio about 0.83 on the 250 fF line
 XBMC BTOP PHI_S VDD BTOP sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ refills 1.6 pF within the hold phase, n-well on BTOP
 XBMB BBOT PHI_SB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as XBMC

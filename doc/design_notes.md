@@ -38,7 +38,12 @@ Fix: the slice bench carries the other thirteen comparators on their nominal tap
 The transmission-gate switch S raised CR's common mode when it opened, while the NMOS main switches lowered the hold node's by 15 to 19 mV. Both halves of S also injected more charge at a higher tap (3.9% of the tap difference at tt). Through the comparator's common-mode sensitivity this gave comparator 15 an offset of 15 to 27 mV and a threshold gain error of 12 to 15%, and at ff in the large range codes 0 and 15 were missing.
 Fix: S is an nfet (2/0.15) whose gate is one boosted line, PHI_S. clock_gen drives it at VM plus about 0.83 VDD, where VM comes from a follower off VDD and never from a tap. A minimum low-Vt pfet on CR, gated by PHI_S, forms its channel after S opens and cancels the tap-dependent part of the charge (0.1 to 0.5% of the tap difference remains). The ladder is four times stiffer and the selector gates twice as wide. Scratch runs of the slice bench without mismatch put comparator 15 at +3.7, +6.7 and -1.1 mV from its taps at tt, ss and ff (before: +15 to +27 mV), and the ramp reads 0.0625 and 0.125 LSB of threshold error at tt, with no missing code at ff in the large range.
 Attempts on the way, at comparator 15 in the small range: an nfet S of 0.84 um with VM from a 20 kohm divider (VM drooped to 0.56 V, CR 0.27 LSB short at tt), VM from a follower (common mode -9.0 mV at tt, but the line cannot be boosted at the operating point, see below), a keeper with the stiffer ladder (-8.3 to -13 mV over the corners), S of 2.5 um (-3.0 to -0.1 mV, but 1.15 to 1.36% of charge), and S of 2 um with the low-Vt dummy (-2.9, +1.6 and +7.9 mV at ss, tt and ff). A regular-Vt dummy left 1.1 to 1.3% of charge and no dummy 1.6 to 1.7%.
-Still open: the held and CR common modes differ by -5.6 to +13.7 mV over the corners and ranges, against the plan's 2 mV, because VM and the dummy follow the process corner. That leaves 0.31 LSB of threshold error at ff in the large range. CR also ends tracking 0.002 to 0.045 LSB from its taps against 0.01 LSB, mostly from the ladder's own disturbance.
+The held and CR common modes then still differed by several millivolts over the corners (next entry). CR also ends tracking 0.002 to 0.045 LSB from its taps against 0.01 LSB, mostly from the ladder's own disturbance.
+
+## Reference common mode over the corners (open)
+Scratch runs of the whole converter without mismatch put the held common mode 2.2 mV below to 12.4 mV above CR's at comparator 15 when PHI_C rose, and the ramp read 0.3125 LSB of threshold error at ff in the large range. When the switches opened, CR fell by 15.7 mV at ss and 35.7 mV at ff, while the hold nodes fell by 15.9 and 22.1 mV. Switch S is about 2.4 times larger against CR than the main switch is against CH. VM is VDD less a follower's Vgs and rises from 0.75 V at ss to 1.03 V at ff, so the charge of S grows much faster over the corners than the main switches' does. CR's step moves by about 16 mV for every volt of VM.
+Attempts, each at tt, ss and ff in both ranges: a loop around a wide low-Vt nfet in weak inversion that sets VM at twice its Vgs (+2.2 and +3.3 mV at ff), the same with a lower VM (-2.6 mV at ss in the small range), a slower PHI_S fall (0.55 mV less at ff for 55 ps more before PHI_C), and VM at 2.5 and 2.6 times the sensor's Vgs. The last put VM at 0.81, 0.60 and 0.34 V at ss, tt and ff, the common-mode difference at -1.9 to +1.1 mV, the charge from S below 0.40% of the tap difference, and a scratch ramp at ff in the large range at 0.0625 LSB with the core's schematic. The full run of that version with the extracted core (signoff run of commit 58a3b92) read calpath_difference 0.085 LSB at ss at comparator 1, 0.099 LSB at ff, 85 C and 1.71 V, and calpath_common_mode up to 8.2 mV, against 0.069 LSB, 0.065 LSB (at ss, 85 C, 1.71 V) and 5.6 mV in scratch runs of the present VM with the same extraction. From a cold start at ss VM dipped to -0.14 V and took about 80 cycles to settle through the 190 kohm feed of the follower's gate, and CR ended tracking 0.016 to 0.065 LSB from its taps. Calibration removes a static threshold error only when the calibration path matches conversion, and that version moved the calibration path further from conversion and needed a start-up path, so it was not kept.
+Still open: the held and CR common modes differ by -2.2 to +12.4 mV over the corners. A fix must move the replica path's common mode with the reference path's, and start within a few cycles.
 
 ## Boosted gate line at the operating point
 The operating point cannot boost PHI_S. At ss the line sat at 1.47 V, the nfet S was nearly off, and CR settled by leakage to 0.965 V against a 1.109 V tap. In the first cycle thirty CRs recharged from there and pulled the ladder by 1.2 LSB.
@@ -77,7 +82,20 @@ Fix: each comparator's latch, output inverters and regenerative pair mirror each
 With the first drawn core the decision bench found comparator 15's trip point at 189.8 mV at ss, against 223.1 mV on the schematic. RP15's spine ran 1.2 um from the PHI_S spine and took 3.55 fF from it, against 0.62 fF on RN15 (RP14 took 3.46 fF from PHI_SB), so the falling PHI_S pulled RP15 down after S had opened. Removing only those capacitances from the extraction moved the trip point to 262.9 mV. The rest came from unequal loading of the comparator's own halves: removing the wiring on outp and outn, or on set, rst, Q and QB, moved it by -24 mV each, and on the tail by -9 mV. Measured sensitivities are 13.5 mV per fF on xa, 6.3 mV per fF on outn, and 34 mV per fF between outn and PHI_C.
 Fix: the reference spines run between spines of the hold net of their own comparator side, which keeps the switch phases off them, and the reference tracks lie between the hold tracks. Wiring between a reference and a hold node is harmless, because it shares the hold node's kickback. Each comparator is mirrored as in the previous entry, the stubs of both halves of a pair reach across the far half's track, and 4.8 um more track on xa and 4.0 um on outp balance what the channel leaves. The extracted halves now differ by 0.03 fF (xa, xb), 0.05 fF (outn, outp) and 0.04 fF to PHI_C.
 Still open: comparator 15 trips at 236.1 mV at ss and comparator 14 at 202.0 mV, 12.8 and 10.5 mV above the schematic. Loads on both halves move the trip point without any mismatch. On the schematic, 17 fF on both xa and xb raise it by 9.0 mV, 27 fF on the tail by 5.1 mV and 9.5 fF on each reference by 5.6 mV, while 9 fF on outn and outp move it by 0.3 mV. Wiring from a reference to ground upsets the CH/15 balance of CR by about 0.6 mV per fF, and about 9.6 fF remain on each reference. A CR about 9 fF smaller (5.93 um) took 5.6 mV off comparator 15 and 4.8 mV off comparator 14 on the extraction. The rest comes from the load on xa and xb.
+In the full run with the extraction in the converter (signoff run of commit 58a3b92, corner-following VM), the ramp put comparators 14 and 15 13.7 and 17.6 mV above their ideal thresholds at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic, so threshold_error read 0.56 to 0.69 LSB. The slice offsets averaged +19.5 to +22.7 mV over the corners, and the largest (40.4 mV at ss) lay just beyond the 39.1 mV reach of the trim, where the residual was still 0.12 LSB.
+
+## Memory of the extracted core (open)
+On the extracted core the memory bench at ss found comparator 15 at 234.8 mV after a sample at -8 LSB and at 238.7 mV after one at +8 LSB, 0.126 LSB apart against 0.03 LSB (0.006 LSB on the schematic), and the bench's 4 mV second window reported a failed search. The extraction couples RP15 to HOLDN by 12.6 fF and RN15 to HOLDP by 15.5 fF, because the reference spines run between hold-net spines. The likely path is that the hold nodes' jump at the start of tracking kicks CR by up to 15% of the jump, and S does not restore it before opening. That has not been isolated.
+Fix so far: the memory bench's second window is 16 mV each way, so it measures a memory of up to half an LSB. The layout needs a shield or distance between the reference and hold spines that keeps the switch phases off the references.
 
 ## Simulator settings of the ramp
-A ramp run took 36.5 minutes at ss in CI, against a 20-minute ceiling. Side-by-side runs of the whole 256-clock ramp at tt on the first reference path, one thread each on a loaded machine, compared three settings. The present one (20 ps maximum step) took 69,496 time points and about 45 minutes. reltol = 3e-3 with trtol = 15 and a 50 ps maximum step took 29,680 points and 24.6 minutes, and moved 8 of 15 thresholds inward by one ramp step (1.95 mV) in the small range and 3 in the large range. A 50 ps maximum step alone took 35,918 points and 27.6 minutes, matched the small range exactly and moved 10 of 15 thresholds outward by one step (3.9 mV) in the large range. The ramp's samples fall on the nominal thresholds (16 a LSB from -8 LSB), so a threshold that sits near its tap is decided by differences far below 0.02 LSB, and neither setting passes a side-by-side comparison. The 20 ps step stays. The progress pauses that the ramp now makes (ngspice stop and resume at every eighth of the ramp) gave the same codes, thresholds and power as a run without them in the large range at tt.
+A ramp run took 36.5 minutes at ss in CI, against a 20-minute ceiling. Side-by-side runs of the whole 256-clock ramp at tt on the first reference path, one thread each on a loaded machine, compared three settings. The present one (20 ps maximum step) took 69,496 time points and about 45 minutes. reltol = 3e-3 with trtol = 15 and a 50 ps maximum step took 29,680 points and 24.6 minutes, and moved 8 of 15 thresholds inward by one ramp step (1.95 mV) in the small range and 3 in the large range. A 50 ps maximum step alone took 35,918 points and 27.6 minutes, matched the small range exactly and moved 10 of 15 thresholds outward by one step (3.9 mV) in the large range. The ramp starts half a clock before the first counted edge, so sample j sits at -8 + (j + 0.5)/16 LSB, half a ramp step from every nominal threshold, and a reported threshold is the midpoint between two samples. A threshold that sits near a sample is still decided by differences far below 0.02 LSB, and neither setting passes a side-by-side comparison. The 20 ps step stays. The progress pauses that the ramp now makes (ngspice stop and resume at every eighth of the ramp) gave the same codes, thresholds and power as a run without them in the large range at tt.
 The boosted reference path then took 68 minutes a ramp run at tt and 80 at ff on the loaded machine, partly from the selector gates doubled as separate instances. The selector gates are now one 4 um pair a tap (tg_switch), the same circuit with half the devices to evaluate.
+A 16-clock ramp at tt spent 73% of its time loading devices, 10% factoring and 3% solving, and took 5,517 points, against 5,300 from the 20 ps step alone, at 3.5 Newton iterations each. The netlist holds 1,366 MOSFETs, 660 of them in the 30 tap selectors. Run side by side on those 16 clocks, bypass = 1 took 253 s against 290 s without it, and it stays. Gear integration took 268 s with 531 rejected points against 163. A 50 ps step with trtol = 2 took 197 s and a 100 ps step with trtol = 1 took 209 s, against 215 s, and they moved the input seen by comparators 1, 8 and 15 at their firing by up to 0.77 and 0.99 mV (0.025 and 0.032 LSB). The progress pauses and a 20 ps tstep left the points unchanged. No setting gives the factor of two that the 20-minute ceiling needs, so the ramp stays over it.
+
+## Slice bench judged before the kick settled
+The slice bench judged the second clock edge of each transient and ran 20 transients of 7.6 ns, each with its own operating point. Without mismatch at tt, the same search judged at the second, third, fourth and sixth edges put comparator 15 at +3.56, +5.44, +5.94 and +6.06 mV from its taps. A run took 2.1 minutes at ss in CI against a 1.2-minute ceiling.
+Fix: the bench runs one transient, with three cycles to settle and then one bisection step per clock cycle. The input moves 2.4 ns after an edge, while the hold nodes are isolated. Ten steps over 64 mV each way keep the 0.125 mV bracket. Over the 20 seeds at tt, offset_sigma reads 5.091 mV and trim_residual 0.1249 LSB. The old search judged at the sixth edge reads 5.142 mV and 0.1249 LSB, and judged at the second edge 5.065 mV and 0.1148 LSB, with every seed's offset 2.4 to 2.9 mV lower. A run takes 0.95 minutes on average at ss (longest 1.1) with three at once on the loaded machine.
+
+## Bench searches longer than their figures need
+The memory, decision and cm searches started wider than their thresholds need, and the decision search was finer than its timed overdrive needs. A memory search of 16 mV and then 2 mV each way read 0.006 LSB at ss as before, in 1.4 minutes against 1.7, but on the extracted core comparator 15 sits 17.6 mV above its taps, outside that window, so the memory bench keeps 32 mV and 4 mV. The decision bench takes 8 steps (0.5 mV) and reads 1.3526 ns against 1.354 ns at ss, in 1.4 minutes against 1.7. The cm bench's code +1 windows are 4 mV each way, and every threshold at ss is unchanged, in 7.9 minutes against 8.2. Judging cm in one transient took 4.7 minutes, but it read 1.156 against 1.131 mV/mV because the kick settles, so it was not kept. A 30 ps step in the track bench read 0.014475 against 0.013448 LSB, and a 25 ps step read 0.06724 LSB, so track keeps 20 ps.
