@@ -106,7 +106,7 @@ R4-5). The status column says what CI runs today.
      - At PHI_C the reference pairs on CR sat 12 to 19 mV above the held common mode, because the NMOS main switches lowered the hold node while the transmission-gate switch S raised CR. Through the comparator's common-mode sensitivity that was most of a 12 to 15% threshold gain error.
      - serious
      - S is an nfet on one boosted gate line PHI_S, scaled to take the hold node's step, with a low-Vt pfet dummy on CR.
-     - own row threshold_error on the ramp at every corner and range, slice offset, cm bench (run in CI; the common modes still differ by -5.6 to +13.7 mV and threshold_error is unmet at ff in the large range, pending)
+     - own row threshold_error on the ramp at every corner and range, slice offset, cm bench (run in CI; the common modes still differ by -2.2 to +12.4 mV, and with the extracted core comparators 14 and 15 sit 14 to 18 mV high, so threshold_error is unmet and pending)
    * - R3-2
      - Switch S left 7 to 9 mV on CR's differential, growing with the tap, because both halves of a transmission gate inject the same sign.
      - serious
@@ -116,7 +116,7 @@ R4-5). The status column says what CI runs today.
      - CR ended tracking 3 to 4 mV short of its taps at ss, and comparator 15 remembered the previous sample by 0.085 LSB.
      - serious
      - A stiffer ladder, wider selector gates and the nfet S. CR ends 0.002 to 0.045 LSB from its taps in scratch runs, mostly from the ladder's own disturbance.
-     - memory bench and own row memory at every corner (runs in CI)
+     - memory bench and own row memory at every corner (runs in CI; met on the core's schematic, unmet on the extracted core and pending)
    * - R3-4
      - Codes 0 and 15 were missing at ff in the large range, from the gain error of R3-1 and R3-2.
      - serious
@@ -126,12 +126,12 @@ R4-5). The status column says what CI runs today.
      - calpath_difference read 0.42 LSB at ss, with the hold nodes 11.6 mV short of their taps, and a wider multiplexer made it worse.
      - serious
      - The replica pair's recharge current sagged the ladder itself, and the replica's bottom plate dragged the multiplexer node at the opening. Wider multiplexer gates, the cell replica_switch, and 6 tracking cycles of 10.
-     - calpath bench with hold_error_mv, own rows calpath_difference and calpath_common_mode (run in CI; unmet at ff and pending)
+     - calpath bench with hold_error_mv, own rows calpath_difference and calpath_common_mode (run in CI; unmet and pending)
    * - R3-6
      - The whole CI run took 51 minutes and 377 CPU-minutes, and one ramp run 36.5 minutes at ss.
      - moderate
      - Ceilings a run from the plan, bench times printed against them. No simulator setting passed the side-by-side ramp comparison, so none changed.
-     - tools/bench_times.py in the CI log (the ramp, slice, cm and track runs are over their ceilings)
+     - tools/bench_times.py in the CI log (the ramp, cm and track runs are over their ceilings, and the runs over 300 CPU-minutes, pending)
    * - R4-1
      - Benches share no results, so the model bench cannot read the block benches' figures.
      - serious
@@ -141,7 +141,7 @@ R4-5). The status column says what CI runs today.
      - The plan's CI table did not close at 300 CPU-minutes.
      - serious
      - A table that closes at 300 CPU-minutes with per-run ceilings.
-     - tools/bench_times.py in the CI log (over the budget, see the README's run times)
+     - tools/bench_times.py in the CI log (over the budget, pending, see the README's run times)
    * - R4-3
      - The replica bootstrap draws 50 to 100 fC through the calibration multiplexer, recovering with a time constant near 13 ns.
      - serious
@@ -156,4 +156,4 @@ R4-5). The status column says what CI runs today.
      - The decision budget started at PHI_C while the locked row starts at CLK.
      - moderate
      - Every time is counted from CLK, and the decision bench measures from the CLK pin.
-     - decision bench and decision_time (run in CI), core_decision_time on the extracted core (runs in CI, unmet and pending)
+     - decision bench and decision_time on the extracted core (runs in CI), core_decision_time on the extracted core (runs in CI)

@@ -91,3 +91,14 @@ def test_queued_run_starts_at_its_log(tmp_path):
         assert abs(seconds - 360) < 1
     else:
         assert abs(seconds - (now + 60 - born)) < 1 and seconds < 70
+
+
+def test_log_born_in_the_same_second_keeps_the_run_start(tmp_path, monkeypatch):
+    print("a run whose log's whole-second creation time is a fraction before its deck's time")
+    folder = tmp_path / "ramp" / "ss"
+    make_run(folder, 1000.6, 3760.6)
+    (folder / "post.log").write_text("post\n")
+    os.utime(folder / "post.log", (3760.6, 3760.6))
+    born = {"run.log": 1000.0, "post.log": 3760.0}
+    monkeypatch.setattr(bench_times, "birth_time", lambda path: born.get(Path(path).name))
+    assert abs(bench_times.times(tmp_path)["ramp"]["ss"][0] - 2760) < 1e-6

@@ -39,10 +39,11 @@ def stamps(point):
 
     # Start at the log's creation where the file system keeps it. signoff may write the decks of
     # several benches before the first one runs, so a queued run's deck predates its start.
+    # stat gives whole seconds, so a log born with the run's first file may read up to 1 s early.
     born = [birth_time(path) for path in logs]
-    born = [value for value in born if value is not None and first <= value <= last]
+    born = [value for value in born if value is not None and first - 1 <= value <= last]
     if born:
-        first = min(born)
+        first = max(first, min(born))
     return first, last
 
 

@@ -29,36 +29,33 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 A calibration decision takes N_SETTLE = 10 clock cycles, of which the replica pair tracks during the first 6. Both numbers are defined once, in benches/calibration_timing.spice.
 ## Results
 
-Every figure below comes from the schematic, in the run of `.ci/run` (which runs `make test`) on a clean clone of commit 0dd13ac, where `signoff run` ended SIGNOFF OPEN on both configurations. The converter's configuration still simulates the core's schematic, and only the core's own configuration simulates its extraction (marked extracted). Rows marked pending stand in `signoff/pending` with their reasons.
+Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 172ec4f, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
-| ramp_missing_codes_tt | 0 codes | 0 | tt, both ranges | schematic | met |
-| ramp_reversals_tt | 0 steps | 0 | tt, both ranges | schematic | met |
-| ramp_missing_codes | 0 codes | 0 | every corner, both ranges | schematic | met |
-| ramp_reversals | 0 steps | 0 | every corner, both ranges | schematic | met |
-| power | at most 3 mW | 1.969 mW | tt, large range (1.884 mW small) | schematic | met |
+| ramp_missing_codes, ramp_reversals | 0 | 0 | every corner, both ranges | schematic with extracted core | met |
+| power | at most 3 mW | 2.101 mW | tt, large range (2.016 mW small) | schematic with extracted core | met |
 | bootstrap_startup | at most 4 cycles | 2 cycles | every corner | schematic | met |
-| offset_sigma | at most 8 mV | 5.15 mV | ss, 20 seeds (4.83 to 5.15 over the corners) | schematic | met |
-| offset_sigma_stretch | at most 5 mV | 5.15 mV | ss, 20 seeds | schematic | stretch, missed |
-| trim_residual | at most 0.3 LSB | 0.122 LSB | ff, seed 13 | schematic | met |
-| decision_time | at most 2.0 ns | 1.354 ns | ss, from the CLK pin | schematic | met |
-| core_decision_time | at most 2.0 ns | 2.056 ns | ss, from the CLK pin | extracted core | pending |
+| offset_sigma | at most 8 mV | 7.22 mV | ff, 20 seeds (7.15 to 7.22 over the corners) | extracted core | met |
+| offset_sigma_stretch | at most 5 mV | 7.22 mV | ff, 20 seeds | extracted core | stretch, missed |
+| trim_residual | at most 0.3 LSB | 0.123 LSB | ff | extracted core | met |
+| decision_time | at most 2.0 ns | 1.963 ns | ss, from the CLK pin | extracted core | met |
+| core_decision_time | at most 2.0 ns | 1.966 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
 | model_dnl, model_inl, model_sndr, model_agreement | see the specification | not measured | | model not built | pending |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | logic not built | pending |
-| threshold_error (own) | at most 0.25 LSB | 0.3125 LSB | ff, large range (0.0625 to 0.25 elsewhere) | schematic | pending |
-| memory (own) | at most 0.03 LSB | 0.006 LSB | tt and ss (0.002 at ff) | schematic | met |
+| threshold_error (own) | at most 0.25 LSB | 0.6875 LSB | ss, large range (0.4375 to 0.6875) | extracted core | pending |
+| memory (own) | at most 0.03 LSB | 0.214 LSB | ss (0.078 at tt, 0.018 at ff) | extracted core | pending |
 | stress_device_voltage (own) | at most 1.95 V | 1.938 V | ff | schematic | met |
 | stress_device_voltage_cold (own) | at most 1.95 V | 1.946 V | ff, -40 C | schematic | met |
 | track_error (own) | at most 0.05 LSB | 0.0134 LSB | ss (0.0085 to 0.0134) | schematic | met |
-| cm_sensitivity (own) | at most 0.05 mV/mV | 1.13 mV/mV | ss (0.70 to 1.13) | schematic | pending |
-| calpath_difference (own) | at most 0.05 LSB | 0.085 LSB | ff, comparator 15 (0.001 to 0.026 at tt and ss) | schematic | pending |
-| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.061 LSB | ff, 85 C, 1.71 V, comparator 15 | schematic | pending |
-| calpath_common_mode (own) | at most 1.3 mV | 4.43 mV | ff, comparator 15 (1.84 to 4.43) | schematic | pending |
+| cm_sensitivity (own) | at most 0.05 mV/mV | 1.09 mV/mV | ss (0.73 to 1.09) | schematic | pending |
+| calpath_difference (own) | at most 0.05 LSB | 0.081 LSB | ff, comparator 1 (0.009 to 0.081) | schematic with extracted core | pending |
+| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.064 LSB | ff, 85 C, 1.71 V, comparator 1 | schematic with extracted core | pending |
+| calpath_common_mode (own) | at most 1.3 mV | 6.68 mV | tt, comparator 1 (0.12 to 6.68) | schematic with extracted core | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. On the extraction comparator 15 decides in 2.056 ns at ss, against 1.354 ns on the schematic. In a scratch run of the decision bench on an earlier extraction of the same layout, its trip point moved by about -33 mV (design notes), which is why the converter's configuration does not yet simulate the extraction.
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, its extraction matches its schematic in netgen, and both planted faults were caught. On the core's schematic the same rows read 4.83 to 5.15 mV of offset sigma, 1.354 ns of decision time, 0.0625 to 0.3125 LSB of threshold error and 0.002 to 0.006 LSB of memory (clean-clone CI run of commit 0dd13ac).
 
-At nominal trim comparator 15 trips at 220.7 mV in the small range at tt, against a tap difference of 218.75 mV, and at 429.7 mV against 437.5 mV in the large range. In the large range it trips 0.9% outside its taps at ss and 1.8% and 4.5% inside them at tt and ff. The range switches alone lower the large range's gain by about 0.9% at tt.
+The extraction moves comparators 14 and 15 by 14 to 16 mV above their taps at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic. Their offsets at the nominal code average +16.4 to +23.5 mV over the corners, and the largest of the 60 seeds (35.9 mV at ss) leaves 3.2 mV of the trim's 39.1 mV reach. The extraction also couples each reference to the opposite hold node by 12.6 and 15.5 fF, and comparator 15 then remembers the previous sample by 0.214 LSB at ss. The design notes describe both, with what has been measured of their causes.
 
 The doc/crossed_corners.md table gives each block's shortest bench at seven crossings of process, supply, temperature and passives, run outside CI on the schematic. Only the calibration path at ff, 85 C and 1.71 V failed there, and it is kept as an own row.
 
@@ -68,25 +65,26 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 
 | Bench | Runs | Longest run | Plan's ceiling |
 |---|---|---|---|
-| ramp | 6 | 38.5 min | 20 min |
-| slice | 60 | 2.1 min | 1.2 min |
-| cm | 3 | 7.9 min | 2 min |
+| ramp | 6 | 46.2 min | 20 min |
+| slice | 60 | 1.6 min | 1.2 min |
+| cm | 3 | 8.0 min | 2 min |
+| memory | 3 | 2.7 min | 2 min |
 | track | 3 | 2.6 min | 2 min |
-| memory | 3 | 2.2 min | 2 min |
-| decision | 1 | 2.1 min | 2 min |
-| calpath | 8 | 1.7 min | 2 min |
-| startup | 3 | 1.5 min | 2 min |
+| decision | 1 | 1.9 min | 2 min |
+| calpath | 8 | 1.8 min | 2 min |
+| startup | 3 | 1.7 min | 2 min |
 | stress | 2 | 1.5 min | 2 min |
-| decision on the extracted core | 1 | 1.7 min | 2 min |
+| decision on the extracted core | 1 | 1.4 min | 2 min |
 
-The runs took 383 CPU-minutes in all, against the plan's 300, and the bench runs 52 minutes of wall time, against the aim of 30. The whole `.ci/run` took 53 minutes, and its log ends with the bench times and no make error. The ramp, slice, cm, track, memory and decision runs are over their ceilings. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 412 CPU-minutes in all, against the plan's 300, and the bench runs 57 minutes of wall time, against the aim of 30. The whole `.ci/run` took about 58 minutes. The bench_times line of that log read 144 CPU-minutes, because the tool then took a log's whole-second creation time as the run's start only when it was not earlier than the deck's, which dropped the ramp's own log; the figures above are the fixed tool's reading of the same run folders. The slice bench runs one transient a seed and is within its ceiling on a lightly loaded machine (about 1 minute), but not with eight runs at once. The design notes say why the ramp's simulator settings stay as they are.
+
 ## Drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The core (cells/core.spice) holds comparators 14 and 15 with their four tap selectors, their four reference samplers and the 28 ladder units between T±19 and T±33. The top and every bench instantiate it, and the ladder cell leaves its units out, so one netlist serves the schematic and the extracted view. `make layout` draws it into build/layout/core.gds: Magic's own sky130 generators write each device (layout/devices.tcl, with the sizes read from the cells' netlists), and layout/core.py places them at hand-written coordinates with gdstk. Each input quad is a common centroid (ABCD TT DCBA, each device split in two), each ladder string and each CR pair has dummies at its ends, and slice 14 is the mirror image of slice 15 about the vertical axis. Wires are straight trunks on fixed layers; within each channel the script packs the trunks onto tracks by their spans and searches the corridors between devices for the spines, with no maze routing. The core measures 223.5 x 132.3 um.
+The core (cells/core.spice) holds comparators 14 and 15 with their four tap selectors, their four reference samplers and the 28 ladder units between T±19 and T±33. The top and every bench instantiate it, and the ladder cell leaves its units out, so one netlist serves the schematic and the extracted view. `make layout` draws it into build/layout/core.gds: Magic's own sky130 generators write each device (layout/devices.tcl, with the sizes read from the cells' netlists), and layout/core.py places them at hand-written coordinates with gdstk. Each input quad is a common centroid (ABCD TT DCBA, each device split in two), each ladder string and each CR pair has dummies at its ends, and slice 14 is the mirror image of slice 15 about the vertical axis. Beyond its quad each comparator is its own mirror image about the corridor of its output spines, with the reset side's devices drawn mirrored. Wires are straight trunks on fixed layers. Interleaved halves of a pair lie mirrored about a middle track (the tail, or PHI_C), halves that stand apart share one track, and the reference spines run between spines of their own side's hold net. The script packs trunks onto tracks by their spans and searches the corridors between devices for the spines, with no maze routing. The core measures 213.1 x 136.5 um.
 
-`signoff/core.toml` (kind analog) runs the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the decision bench on the extraction. `make picture` redraws doc/core_layout.png from the GDS with KLayout.
+`signoff/core.toml` (kind analog) runs the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the decision bench on the extraction. The converter's configuration lists the core with its layout too, so every converter bench simulates comparators 14 and 15 from the extraction and the other thirteen from their schematics. `make picture` redraws doc/core_layout.png from the GDS with KLayout.
 
 ## Use
 
@@ -98,7 +96,7 @@ Run the main job, the whole converter's ramp at the typical corner in both range
 make ramp
 ```
 
-It prints a progress line at every eighth of each ramp. A ramp run takes about an hour on one thread.
+It prints a progress line at every eighth of each ramp. A ramp run takes about 45 minutes on one thread.
 
 Run the tests, which is what CI runs (pytest, then `signoff run` whole on signoff/gazflash.toml and signoff/core.toml, then the bench times):
 
@@ -106,9 +104,11 @@ Run the tests, which is what CI runs (pytest, then `signoff run` whole on signof
 make test
 ```
 
-Both targets first run `make setup`, which installs the pinned Python packages of `requirements.txt` and gives the interpreter that `signoff` runs on numpy where it lacks it. The ramp's post script runs on that interpreter, and some machine images ship it without numpy.
+Both targets first run `make setup` and `make layout`, because the converter's benches simulate the drawn core from its extraction. `make setup` installs the pinned Python packages of `requirements.txt` and gives the interpreter that `signoff` runs on numpy where it lacks it. The ramp's post script runs on that interpreter, and some machine images ship it without numpy.
 
 `make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-memory CORNER=ff`. `make layout` draws the core and `make picture` its PNG. The benches comparator_offset and comparator_decision characterise one comparator among fourteen others for sizing. Their hold nodes are charged through a plain nfet whose gate pulse from the bench stands in for the bootstrap switch, so no row reads them and CI does not run them. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
+
+Each configuration plants one fault in a copy of the project, from a patch in tests/faults, and `signoff run` must see it fail a check. In signoff/gazflash.toml the FIRE buffer's pfet in clock_gen is 1.5 um long, which must fail decision_time at ss. In signoff/core.toml every selector input of the drawn core lands on the next tap, which LVS must catch.
 
 CI (`.ci/run`) installs the system tools that it lacks (make, ngspice, Magic, netgen, KLayout, patch), runs `make setup`, prints `signoff/pending` and runs `make test`.
 

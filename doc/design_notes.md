@@ -82,10 +82,10 @@ Fix: each comparator's latch, output inverters and regenerative pair mirror each
 With the first drawn core the decision bench found comparator 15's trip point at 189.8 mV at ss, against 223.1 mV on the schematic. RP15's spine ran 1.2 um from the PHI_S spine and took 3.55 fF from it, against 0.62 fF on RN15 (RP14 took 3.46 fF from PHI_SB), so the falling PHI_S pulled RP15 down after S had opened. Removing only those capacitances from the extraction moved the trip point to 262.9 mV. The rest came from unequal loading of the comparator's own halves: removing the wiring on outp and outn, or on set, rst, Q and QB, moved it by -24 mV each, and on the tail by -9 mV. Measured sensitivities are 13.5 mV per fF on xa, 6.3 mV per fF on outn, and 34 mV per fF between outn and PHI_C.
 Fix: the reference spines run between spines of the hold net of their own comparator side, which keeps the switch phases off them, and the reference tracks lie between the hold tracks. Wiring between a reference and a hold node is harmless, because it shares the hold node's kickback. Each comparator is mirrored as in the previous entry, the stubs of both halves of a pair reach across the far half's track, and 4.8 um more track on xa and 4.0 um on outp balance what the channel leaves. The extracted halves now differ by 0.03 fF (xa, xb), 0.05 fF (outn, outp) and 0.04 fF to PHI_C.
 Still open: comparator 15 trips at 236.1 mV at ss and comparator 14 at 202.0 mV, 12.8 and 10.5 mV above the schematic. Loads on both halves move the trip point without any mismatch. On the schematic, 17 fF on both xa and xb raise it by 9.0 mV, 27 fF on the tail by 5.1 mV and 9.5 fF on each reference by 5.6 mV, while 9 fF on outn and outp move it by 0.3 mV. Wiring from a reference to ground upsets the CH/15 balance of CR by about 0.6 mV per fF, and about 9.6 fF remain on each reference. A CR about 9 fF smaller (5.93 um) took 5.6 mV off comparator 15 and 4.8 mV off comparator 14 on the extraction. The rest comes from the load on xa and xb.
-In the full run with the extraction in the converter (signoff run of commit 58a3b92, corner-following VM), the ramp put comparators 14 and 15 13.7 and 17.6 mV above their ideal thresholds at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic, so threshold_error read 0.56 to 0.69 LSB. The slice offsets averaged +19.5 to +22.7 mV over the corners, and the largest (40.4 mV at ss) lay just beyond the 39.1 mV reach of the trim, where the residual was still 0.12 LSB.
+With the extraction in the converter (clean-clone CI run of commit 172ec4f), the ramp puts comparators 14 and 15 13.7 and 15.6 mV above their ideal thresholds at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic, so threshold_error reads 0.44 to 0.69 LSB. The slice offsets average +16.4 to +23.5 mV over the corners, and the largest, 35.9 mV at ss, leaves 3.2 mV of the trim's 39.1 mV reach. A version with a corner-following VM (signoff run of commit 58a3b92) reached 40.4 mV, just beyond it.
 
 ## Memory of the extracted core (open)
-On the extracted core the memory bench at ss found comparator 15 at 234.8 mV after a sample at -8 LSB and at 238.7 mV after one at +8 LSB, 0.126 LSB apart against 0.03 LSB (0.006 LSB on the schematic), and the bench's 4 mV second window reported a failed search. The extraction couples RP15 to HOLDN by 12.6 fF and RN15 to HOLDP by 15.5 fF, because the reference spines run between hold-net spines. The likely path is that the hold nodes' jump at the start of tracking kicks CR by up to 15% of the jump, and S does not restore it before opening. That has not been isolated.
+On the extracted core the memory bench at ss finds comparator 15 at 234.4 mV after a sample at -8 LSB and at 241.1 mV after one at +8 LSB, 0.214 LSB apart against 0.03 LSB (0.006 LSB on the schematic), and 0.078 and 0.018 LSB at tt and ff (clean-clone CI run of commit 172ec4f). With the bench's old 4 mV second window these runs reported a failed search. The extraction couples RP15 to HOLDN by 12.6 fF and RN15 to HOLDP by 15.5 fF, because the reference spines run between hold-net spines. The likely path is that the hold nodes' jump at the start of tracking kicks CR by up to 15% of the jump, and S does not restore it before opening. That has not been isolated.
 Fix so far: the memory bench's second window is 16 mV each way, so it measures a memory of up to half an LSB. The layout needs a shield or distance between the reference and hold spines that keeps the switch phases off the references.
 
 ## Simulator settings of the ramp
