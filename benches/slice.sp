@@ -229,7 +229,7 @@ let finish = first_edge + (cycles - 1) * period + read_delay
 * Bisect each comparator's threshold at its nominal code, one step a clock cycle in one
 * transient. The input moves 2.4 ns after each edge, while the hold nodes are isolated, so the
 * cycle before a judged one samples the previous step's input. The search ends in a 0.125 mV
-* bracket, and its window also holds the extracted core's shift of about -33 mV.
+* bracket, and its window also holds the extracted core's systematic offset of about +20 mV.
 let threshold = vector(2)
 let cycle = warmup
 foreach k 14 15
