@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,19 +73,12 @@ def test_total_over_its_ceiling(tmp_path):
     assert any(line.startswith("total 320.0") and "over the ceiling" in line for line in lines)
 
 
-
-
 def test_queued_run_starts_at_its_log(tmp_path):
     print("a run whose deck was written five minutes before its log")
     folder = tmp_path / "memory" / "ss"
-    folder.mkdir(parents=True)
-    deck, log = folder / "run.sp", folder / "run.log"
-    deck.write_text("deck\n")
-    log.write_text("log\n")
-    now = log.stat().st_mtime
-    os.utime(deck, (now - 300, now - 300))
-    os.utime(log, (now + 60, now + 60))
-    born = bench_times.birth_time(log)
+    now = time.time()
+    make_run(folder, now - 300, now + 60)
+    born = bench_times.birth_time(folder / "run.log")
     seconds = bench_times.times(tmp_path)["memory"]["ss"][0]
     if born is None:
         print("no creation times on this file system, so the deck's time stands in")
