@@ -5,7 +5,11 @@ gazflash common-mode and code-step sensitivity of comparators 1, 8 and 15
 .csparam swing=0.01
 .csparam narrow=0.032
 .csparam fine=0.004
-.csparam stop=7.6e-9
+.csparam warmup=3
+.csparam settle=2
+.csparam period=5e-9
+.csparam first_edge=0.2e-9
+.csparam read_delay=2.4e-9
 
 * supply, references and small range
 Vdd vdd 0 {vdd}
@@ -19,8 +23,8 @@ XLAD refp refn 0 vdd 0 tp33 tp32 tp31 tp30 tp29 tp28 tp27 tp26 tp25 tp24 tp23 tp
 + tn25 tn26 tn27 tn28 tn29 tn30 tn31 tn32 tn33 ladder
 
 * clock from 50 ohm, calibration inputs idle
-* The first cycle charges the boost capacitors and kicks the hold and reference nodes as the
-* cycle before would, and the second edge (5.2 ns) is judged.
+* The first three cycles charge the boost capacitors and bring the hold and reference nodes to
+* their steady kick, and every later edge is one step of a search, judged 2.4 ns after it.
 Vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 XCLK clk 0 0 0 phi_s phi_sb phi_m phi_mb phi_k phi_kb phi_c vdd 0 clock_gen
@@ -216,6 +220,33 @@ CW_TN31 tn31 0 3f
 CW_TN32 tn32 0 3f
 CW_TN33 tn33 0 3f
 
+* the wiring of each reference net outside the drawn core, for which CR is drawn smaller
+CW_RP1 rp1 0 25f
+CW_RN1 rn1 0 25f
+CW_RP8 rp8 0 25f
+CW_RN8 rn8 0 25f
+CW_RP2 rp2 0 25f
+CW_RN2 rn2 0 25f
+CW_RP3 rp3 0 25f
+CW_RN3 rn3 0 25f
+CW_RP4 rp4 0 25f
+CW_RN4 rn4 0 25f
+CW_RP5 rp5 0 25f
+CW_RN5 rn5 0 25f
+CW_RP6 rp6 0 25f
+CW_RN6 rn6 0 25f
+CW_RP7 rp7 0 25f
+CW_RN7 rn7 0 25f
+CW_RP9 rp9 0 25f
+CW_RN9 rn9 0 25f
+CW_RP10 rp10 0 25f
+CW_RN10 rn10 0 25f
+CW_RP11 rp11 0 25f
+CW_RN11 rn11 0 25f
+CW_RP12 rp12 0 25f
+CW_RN12 rn12 0 25f
+CW_RP13 rp13 0 25f
+CW_RN13 rn13 0 25f
 .control
 set num_threads=1
 set failed = 0
@@ -249,8 +280,22 @@ end
 destroy all
 save d0 d7 d14 vdd
 
-* bisect each threshold, code 0 then +1, each at both input common modes
+* pause after every edge but the last
+* Each comparator takes 9, 9, 6 and 6 steps, and each change of code two cycles more.
+let cycles = warmup + 3 * 30 + 5 * settle
+let cycle = 0
+while cycle < cycles - 1
+  let pause = first_edge + cycle * period + read_delay
+  stop when time = $&pause
+  let cycle = cycle + 1
+end
+let finish = first_edge + (cycles - 1) * period + read_delay
+
+* Bisect each threshold, code 0 then +1, each at both input common modes, one step a clock
+* cycle in one transient. The input and the code move 2.4 ns after an edge, while the hold
+* nodes are isolated. Every search ends in a 0.125 mV bracket.
 let threshold = vector(12)
+let cycle = 0
 set kindex = 0
 foreach k 1 8 15
   let bit = $k - 1
@@ -258,10 +303,9 @@ foreach k 1 8 15
   foreach case 0 1 2 3
 
     * select the code and centre the window on what is known so far
-    * Every search ends in a 0.125 mV bracket. The code +1 windows (4 mV each way) are four times
-    * the largest miss of their centres at ss (0.94 mV).
     let base = 4 * $kindex
     let pair = 2 * $kindex
+    let waits = 0
     if $case = 0
       alter vs5 dc = $&supply
       alter vsb5 dc = 0
@@ -271,6 +315,10 @@ foreach k 1 8 15
       let window = narrow
       let common = vcm - swing
       let steps = 9
+      let waits = settle
+      if $kindex = 0
+        let waits = warmup
+      end
     end
     if $case = 1
       let center = threshold[base]
@@ -287,12 +335,29 @@ foreach k 1 8 15
       let window = fine
       let common = vcm - swing
       let steps = 6
+      let waits = settle
     end
     if $case = 3
       let center = threshold[base + 2] + threshold[base + 1] - threshold[base]
       let window = fine
       let common = vcm + swing
       let steps = 6
+    end
+
+    * let the new code settle with the input at the window's centre
+    let vp = common + center / 2
+    let vn = common - center / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    let wait = 0
+    while wait < waits
+      if cycle = 0
+        tran 100p $&finish
+      else
+        resume
+      end
+      let cycle = cycle + 1
+      let wait = wait + 1
     end
 
     let lo = center - window
@@ -304,19 +369,21 @@ foreach k 1 8 15
       let vn = common - mid / 2
       alter vinp dc = $&vp
       alter vinn dc = $&vn
-      tran 100p $&stop
+      resume
+
+      * judge only a transient that reached this step's pause
+      let expected = first_edge + cycle * period + read_delay
       let last = length(time) - 1
       set above = 0
       set ran = 0
-      if time[last] > stop * 0.999
+      if abs(time[last] - expected) < 1e-12
         set ran = 1
         if v(d$bitname)[last] > v(vdd)[last] / 2
           set above = 1
         end
       end
-      destroy all
       if $ran = 0
-        echo "cm: comparator $k: transient stopped early"
+        echo "cm: comparator $k, case $case: transient did not reach step $&iteration"
         let count = $failed + 1
         set failed = "$&count"
       end
@@ -325,6 +392,7 @@ foreach k 1 8 15
       else
         let lo = mid
       end
+      let cycle = cycle + 1
       let iteration = iteration + 1
     end
 
@@ -343,6 +411,11 @@ foreach k 1 8 15
   end
   let next = $kindex + 1
   set kindex = "$&next"
+end
+if cycle <> cycles
+  echo "cm: the searches took $&cycle cycles against $&cycles planned"
+  let count = $failed + 1
+  set failed = "$&count"
 end
 
 * shift per mV of common mode and code step of each comparator

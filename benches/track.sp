@@ -105,6 +105,37 @@ CWS phis 0 100f
 CWSB phisb 0 100f
 CWC phic 0 100f
 
+* the wiring of each reference net, for which CR is drawn smaller (25 fF in the drawn core's extraction)
+CW_RP1 rp1 0 25f
+CW_RN1 rn1 0 25f
+CW_RP2 rp2 0 25f
+CW_RN2 rn2 0 25f
+CW_RP3 rp3 0 25f
+CW_RN3 rn3 0 25f
+CW_RP4 rp4 0 25f
+CW_RN4 rn4 0 25f
+CW_RP5 rp5 0 25f
+CW_RN5 rn5 0 25f
+CW_RP6 rp6 0 25f
+CW_RN6 rn6 0 25f
+CW_RP7 rp7 0 25f
+CW_RN7 rn7 0 25f
+CW_RP8 rp8 0 25f
+CW_RN8 rn8 0 25f
+CW_RP9 rp9 0 25f
+CW_RN9 rn9 0 25f
+CW_RP10 rp10 0 25f
+CW_RN10 rn10 0 25f
+CW_RP11 rp11 0 25f
+CW_RN11 rn11 0 25f
+CW_RP12 rp12 0 25f
+CW_RN12 rn12 0 25f
+CW_RP13 rp13 0 25f
+CW_RN13 rn13 0 25f
+CW_RP14 rp14 0 25f
+CW_RN14 rn14 0 25f
+CW_RP15 rp15 0 25f
+CW_RN15 rn15 0 25f
 .control
 set num_threads=1
 save v(vdd) v(holdp) v(holdn) v(phic)

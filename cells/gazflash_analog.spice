@@ -387,4 +387,30 @@ CW_SP12 SP12 VSS 5f
 CW_SN12 SN12 VSS 5f
 CW_SP13 SP13 VSS 5f
 CW_SN13 SN13 VSS 5f
+CW_RP1 RP1 VSS 25f
+CW_RN1 RN1 VSS 25f
+CW_RP2 RP2 VSS 25f
+CW_RN2 RN2 VSS 25f
+CW_RP3 RP3 VSS 25f
+CW_RN3 RN3 VSS 25f
+CW_RP4 RP4 VSS 25f
+CW_RN4 RN4 VSS 25f
+CW_RP5 RP5 VSS 25f
+CW_RN5 RN5 VSS 25f
+CW_RP6 RP6 VSS 25f
+CW_RN6 RN6 VSS 25f
+CW_RP7 RP7 VSS 25f
+CW_RN7 RN7 VSS 25f
+CW_RP8 RP8 VSS 25f
+CW_RN8 RN8 VSS 25f
+CW_RP9 RP9 VSS 25f
+CW_RN9 RN9 VSS 25f
+CW_RP10 RP10 VSS 25f
+CW_RN10 RN10 VSS 25f
+CW_RP11 RP11 VSS 25f
+CW_RN11 RN11 VSS 25f
+CW_RP12 RP12 VSS 25f
+CW_RN12 RN12 VSS 25f
+CW_RP13 RP13 VSS 25f
+CW_RN13 RN13 VSS 25f
 .ends gazflash_analog

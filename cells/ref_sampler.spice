@@ -13,5 +13,5 @@ XMD OUT PHI OUT VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 XMP IN PHIB OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * capacitor CR
-XCR OUT VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3  $ 83 fF, CH/15 so the reference gate sees the hold node's kickback division
+XCR OUT VSS sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25  $ 59 fF, with its 25 fF of wiring CH/15, so the reference gate sees the hold node's kickback division
 .ends ref_sampler

@@ -67,12 +67,13 @@ for middle, levels in NESTS:
 COMPARATOR_ROWS = ("comparators",)
 # The switch S phases run down the axis, between the two slices' samplers.
 # The reference nets run beside them from their samplers and capacitors to their comparator.
-CENTRE_SPINES = {"PHI_S": 0.7, "PHI_SB": -0.7, "RP15": 2.3, "RN15": 4.7, "RP14": -2.3, "RN14": -4.7}
-# Each reference spine runs between two spines of the hold net on its own comparator side, which
-# keep the switch phases off it. Its wiring then loads it towards the hold node, whose kickback it
-# shares, and not towards ground, which would upset the CH/15 balance of CR.
-SHIELDS = [("HOLDN", 1.5, "RP15"), ("HOLDN", 3.1, "RP15"), ("HOLDP", 3.9, "RN15"), ("HOLDP", 5.5, "RN15"),
-           ("HOLDN", -1.5, "RP14"), ("HOLDN", -3.1, "RP14"), ("HOLDP", -3.9, "RN14"), ("HOLDP", -5.5, "RN14")]
+CENTRE_SPINES = {"PHI_S": 0.7, "PHI_SB": -0.7, "RP15": 2.2, "RN15": 3.9, "RP14": -2.2, "RN14": -3.9}
+# Shield spines of the two hold nets keep the switch phases off the reference spines. A differential
+# step of the hold nodes must not reach a reference, so each reference lies between one spine of
+# each hold net. The near one (0.3 um) is the net that the comparator's own channel does not couple
+# to it, the far one (0.6 um) the net that it does, which balances the 3 fF of that channel.
+SHIELDS = [("HOLDP", 1.5, "RP15"), ("HOLDN", 3.2, "RP15"), ("HOLDN", 3.2, "RN15"), ("HOLDP", 4.9, "RN15"),
+           ("HOLDP", -1.5, "RP14"), ("HOLDN", -3.2, "RP14"), ("HOLDN", -3.2, "RN14"), ("HOLDP", -4.9, "RN14")]
 CORRIDOR_START = 5.8
 
 
@@ -262,21 +263,26 @@ class Capacitor:
 
     height = 10.0
     width = 8.2
-    # top plate's metal3 landing, clear of the bottom plate (1.2 um) and of capm (1.34 um)
-    landing = 4.75
 
     def __init__(self, layout, x, top, bottom, mirror=False):
         self.layout, self.x, self.top, self.bottom, self.mirror = layout, snap(x), top, bottom, mirror
         self.sign = -1 if mirror else 1
+        cell = layout.devices["cr"]
+        (_, _), (self.right, self.upper) = cell.bounding_box()
+        # the top plate's metal4 is the metal4 shape over the capacitor's middle
+        plates = [p.bounding_box() for p in cell.get_polygons() if (p.layer, p.datatype) == M4]
+        self.plate_top = max(y1 for (x0, _), (x1, y1) in plates if x0 < 0 < x1)
+        # top plate's metal3 landing, clear of the bottom plate (1.2 um) and of capm (1.34 um)
+        self.landing = self.upper + 1.4
 
     def draw(self, y):
         self.layout.place("cr", self.x, y, self.mirror)
-        self.layout.box(M4, self.x - 0.3, y + 2.5, self.x + 0.3, y + self.landing + 0.3)
+        self.layout.box(M4, self.x - 0.3, y + self.plate_top - 0.455, self.x + 0.3, y + self.landing + 0.3)
         self.layout.square(VIA3, self.x, y + self.landing, 0.2)
         self.layout.square(M3, self.x, y + self.landing, 0.4)
 
     def pins(self, y):
-        return [Pin(self.bottom, self.x + self.sign * 3.8, y + 3.3, "up", start="m3"),
+        return [Pin(self.bottom, self.x + self.sign * (self.right - 0.28), y + self.upper - 0.05, "up", start="m3"),
                 Pin(self.top, self.x, y + self.landing, "up", start="m3")]
 
 
@@ -666,9 +672,10 @@ def build(devices):
                 layout.square(VIA2, x, y, 0.2)
                 layout.box(M2, x - 0.2, y - 0.185, x + 0.2, y + 0.185)
 
-    # shields as long as the reference spines that they guard
+    # shields as long as the reference spines that they guard, and reaching their own net's track
     for net, x, guarded in SHIELDS:
-        ys = [channel.track(guarded) for channel in channels if guarded in channel.nets]
+        ys = [channel.track(name) for channel in channels if guarded in channel.nets
+              for name in (guarded, net) if name in channel.nets]
         layout.box(M3, x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2)
     return layout
 

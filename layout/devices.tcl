@@ -83,6 +83,7 @@ if {abs($strips * 5.73 - $w) > 0.01} {
     error "devices: a ladder unit of w=$w is no whole number of 5.73 um strips"
 }
 emit unit sky130_fd_pr__res_high_po_5p73 [list l $l guard 0 nx $strips]
-emit cr sky130_fd_pr__cap_mim_m3_1 {w 6.3 l 6.3}
+lassign [netlist_device ref_sampler XCR] model w l
+emit cr $model [list w $w l $l]
 
 quit -noprompt

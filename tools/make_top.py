@@ -13,6 +13,10 @@ WIRE_FF = {"HOLDP": 30, "HOLDN": 30, "PHI_C": 100, "PHI_S": 100, "PHI_SB": 100,
            "PHI_M": 30, "PHI_MB": 30, "PHI_K": 30, "PHI_KB": 30}
 TAP_WIRE_FF = 3
 SELECTED_WIRE_FF = 5
+# CR is drawn 25 fF smaller than CH/15 for the wiring of its reference net that holds still while
+# the comparator fires, as the drawn core's extraction gives it (about 9 fF to ground, 12 fF to the
+# shield spines of the hold nets, 2 fF to VDD and 2 fF to its tap)
+REFERENCE_WIRE_FF = 25
 
 
 def tap(index):
@@ -125,6 +129,8 @@ def netlist():
     out += [f"CW_{net} {net} VSS {farads}f" for net, farads in WIRE_FF.items()]
     out += [f"CW_{name} {name} VSS {TAP_WIRE_FF}f" for name in taps]
     out += [f"CW_S{side}{k} S{side}{k} VSS {SELECTED_WIRE_FF}f" for k in range(1, COMPARATORS + 1) for side in "PN"
+            if k not in CORE_COMPARATORS]
+    out += [f"CW_R{side}{k} R{side}{k} VSS {REFERENCE_WIRE_FF}f" for k in range(1, COMPARATORS + 1) for side in "PN"
             if k not in CORE_COMPARATORS]
     out += [".ends gazflash_analog", ""]
     return "\n".join(out)

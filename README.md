@@ -82,7 +82,7 @@ The runs took 412 CPU-minutes in all, against the plan's 300, and the bench runs
 
 ![Drawn core](doc/core_layout.png)
 
-The core (cells/core.spice) holds comparators 14 and 15 with their four tap selectors, their four reference samplers and the 28 ladder units between T±19 and T±33. The top and every bench instantiate it, and the ladder cell leaves its units out, so one netlist serves the schematic and the extracted view. `make layout` draws it into build/layout/core.gds: Magic's own sky130 generators write each device (layout/devices.tcl, with the sizes read from the cells' netlists), and layout/core.py places them at hand-written coordinates with gdstk. Each input quad is a common centroid (ABCD TT DCBA, each device split in two), each ladder string and each CR pair has dummies at its ends, and slice 14 is the mirror image of slice 15 about the vertical axis. Beyond its quad each comparator is its own mirror image about the corridor of its output spines, with the reset side's devices drawn mirrored. Wires are straight trunks on fixed layers. Interleaved halves of a pair lie mirrored about a middle track (the tail, or PHI_C), halves that stand apart share one track, and the reference spines run between spines of their own side's hold net. The script packs trunks onto tracks by their spans and searches the corridors between devices for the spines, with no maze routing. The core measures 213.1 x 136.5 um.
+The core (cells/core.spice) holds comparators 14 and 15 with their four tap selectors, their four reference samplers and the 28 ladder units between T±19 and T±33. The top and every bench instantiate it, and the ladder cell leaves its units out, so one netlist serves the schematic and the extracted view. `make layout` draws it into build/layout/core.gds: Magic's own sky130 generators write each device (layout/devices.tcl, with the sizes read from the cells' netlists), and layout/core.py places them at hand-written coordinates with gdstk. Each input quad is a common centroid (ABCD TT DCBA, each device split in two), each ladder string and each CR pair has dummies at its ends, and slice 14 is the mirror image of slice 15 about the vertical axis. Beyond its quad each comparator is its own mirror image about the corridor of its output spines, with the reset side's devices drawn mirrored. Wires are straight trunks on fixed layers. Interleaved halves of a pair lie mirrored about a middle track (the tail, or PHI_C), halves that stand apart share one track, and each reference spine runs between a shield spine of each hold net, the nearer one spaced to balance what the comparator's channel couples to it, so that a differential step of the hold nodes does not reach the reference. CR is drawn 25 fF smaller than CH/15 for its wiring, and the converter carries that estimate on the reference nets outside the core. The script packs trunks onto tracks by their spans and searches the corridors between devices for the spines, with no maze routing. The core measures 213.1 x 136.0 um.
 
 `signoff/core.toml` (kind analog) runs the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the decision bench on the extraction. The converter's configuration lists the core with its layout too, so every converter bench simulates comparators 14 and 15 from the extraction and the other thirteen from their schematics. `make picture` redraws doc/core_layout.png from the GDS with KLayout.
 

@@ -80,22 +80,28 @@ Fix: each comparator's latch, output inverters and regenerative pair mirror each
 
 ## Comparator 15's threshold moves on the extracted core (open)
 With the first drawn core the decision bench found comparator 15's trip point at 189.8 mV at ss, against 223.1 mV on the schematic. RP15's spine ran 1.2 um from the PHI_S spine and took 3.55 fF from it, against 0.62 fF on RN15 (RP14 took 3.46 fF from PHI_SB), so the falling PHI_S pulled RP15 down after S had opened. Removing only those capacitances from the extraction moved the trip point to 262.9 mV. The rest came from unequal loading of the comparator's own halves: removing the wiring on outp and outn, or on set, rst, Q and QB, moved it by -24 mV each, and on the tail by -9 mV. Measured sensitivities are 13.5 mV per fF on xa, 6.3 mV per fF on outn, and 34 mV per fF between outn and PHI_C.
-Fix: the reference spines run between spines of the hold net of their own comparator side, which keeps the switch phases off them, and the reference tracks lie between the hold tracks. Wiring between a reference and a hold node is harmless, because it shares the hold node's kickback. Each comparator is mirrored as in the previous entry, the stubs of both halves of a pair reach across the far half's track, and 4.8 um more track on xa and 4.0 um on outp balance what the channel leaves. The extracted halves now differ by 0.03 fF (xa, xb), 0.05 fF (outn, outp) and 0.04 fF to PHI_C.
+Fix: the reference spines run between shield spines of the hold nets, which keep the switch phases off them, and the reference tracks lie between the hold tracks. (At first both shields of a reference were its own side's hold net, on the view that such wiring shares the hold node's kickback; that gave the memory of the next entry, and each reference now has one shield of each hold net.) Each comparator is mirrored as in the previous entry, the stubs of both halves of a pair reach across the far half's track, and 4.8 um more track on xa and 4.0 um on outp balance what the channel leaves. The extracted halves now differ by 0.03 fF (xa, xb), 0.05 fF (outn, outp) and 0.04 fF to PHI_C.
 Still open: comparator 15 trips at 236.1 mV at ss and comparator 14 at 202.0 mV, 12.8 and 10.5 mV above the schematic. Loads on both halves move the trip point without any mismatch. On the schematic, 17 fF on both xa and xb raise it by 9.0 mV, 27 fF on the tail by 5.1 mV and 9.5 fF on each reference by 5.6 mV, while 9 fF on outn and outp move it by 0.3 mV. Wiring from a reference to ground upsets the CH/15 balance of CR by about 0.6 mV per fF, and about 9.6 fF remain on each reference. A CR about 9 fF smaller (5.93 um) took 5.6 mV off comparator 15 and 4.8 mV off comparator 14 on the extraction. The rest comes from the load on xa and xb.
 With the extraction in the converter (clean-clone CI run of commit 172ec4f), the ramp puts comparators 14 and 15 13.7 and 15.6 mV above their ideal thresholds at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic, so threshold_error reads 0.44 to 0.69 LSB. The slice offsets average +16.4 to +23.5 mV over the corners, and the largest, 35.9 mV at ss, leaves 3.2 mV of the trim's 39.1 mV reach. A version with a corner-following VM (signoff run of commit 58a3b92) reached 40.4 mV, just beyond it.
 
-## Memory of the extracted core (open)
-On the extracted core the memory bench at ss finds comparator 15 at 234.4 mV after a sample at -8 LSB and at 241.1 mV after one at +8 LSB, 0.214 LSB apart against 0.03 LSB (0.006 LSB on the schematic), and 0.078 and 0.018 LSB at tt and ff (clean-clone CI run of commit 172ec4f). With the bench's old 4 mV second window these runs reported a failed search. The extraction couples RP15 to HOLDN by 12.6 fF and RN15 to HOLDP by 15.5 fF, because the reference spines run between hold-net spines. The likely path is that the hold nodes' jump at the start of tracking kicks CR by up to 15% of the jump, and S does not restore it before opening. That has not been isolated.
-Fix so far: the memory bench's second window is 16 mV each way, so it measures a memory of up to half an LSB. The layout needs a shield or distance between the reference and hold spines that keeps the switch phases off the references.
+## Memory of the extracted core
+On the extracted core the memory bench at ss found comparator 15 at 234.4 mV after a sample at -8 LSB and at 241.1 mV after one at +8 LSB, 0.214 LSB apart against 0.03 LSB (0.006 LSB on the schematic), and 0.078 and 0.018 LSB at tt and ff (clean-clone CI run of commit 172ec4f). The extraction coupled RP15 to HOLDN by 12.6 fF and RN15 to HOLDP by 15.5 fF, because each reference spine ran between two spines of one hold net. A differential step of the hold nodes at the start of tracking then kicks the references differentially, and S and the selector do not restore CR before it opens.
+Cause, in scratch runs of the memory bench at ss on copies of the extraction: with those four couplings removed the memory read 0.002 LSB, and with them moved to ground 0.010 LSB, with comparator 15 5.8 mV higher.
+Attempts, each drawn, extracted and run in the memory bench at ss:
+- ground shields in place of the hold-net spines: 0.082 LSB, because 3.0 fF from the comparator's channel still coupled each reference to one hold net, and comparator 15 at 244.3 mV; the ground spines also ran over the far side's capacitors, which DRC flagged.
+- one spine of each hold net beside each reference, the near one (0.3 um) of the net that the channel does not couple to it and the far one (0.6 um) of the net that it does: RP15 couples 6.92 fF to HOLDN and 5.50 fF to HOLDP, RN15 8.07 fF to HOLDP and 7.51 fF to HOLDN, and the memory reads 0.002 LSB, with comparator 15 at 242.3 mV.
+- the same, with CR drawn 5.4 um (62 fF) instead of 6.3 um (84 fF), so that CR and 22 fF of its wiring again make CH/15: 0.006 LSB, with comparator 15 at 226.6 mV (224.6 mV in the core's decision bench).
+- the same, with CR drawn 5.25 um (59 fF) for the 25 fF of its wiring that holds still while the comparator fires (9 fF to ground, 12 fF to the hold shields, 2 fF to VDD, 2 fF to its tap): 0.006 LSB at tt and ss, with comparator 15 at 221.6 and 223.6 mV against 217.8 and 217.9 mV nominal (221.6 mV in the core's decision bench at ss).
+Fix: the last of these. The layout script draws the shields and reads CR's size from the sampler's netlist, and the converter and every bench that builds its own converter carry 25 fF of estimated wiring on each reference net outside the drawn core, so the thirteen comparators on the schematic see the same CR and wiring as before. The figures over the corners are in the README's results.
 
 ## Simulator settings of the ramp
 A ramp run took 36.5 minutes at ss in CI, against a 20-minute ceiling. Side-by-side runs of the whole 256-clock ramp at tt on the first reference path, one thread each on a loaded machine, compared three settings. The present one (20 ps maximum step) took 69,496 time points and about 45 minutes. reltol = 3e-3 with trtol = 15 and a 50 ps maximum step took 29,680 points and 24.6 minutes, and moved 8 of 15 thresholds inward by one ramp step (1.95 mV) in the small range and 3 in the large range. A 50 ps maximum step alone took 35,918 points and 27.6 minutes, matched the small range exactly and moved 10 of 15 thresholds outward by one step (3.9 mV) in the large range. The ramp starts half a clock before the first counted edge, so sample j sits at -8 + (j + 0.5)/16 LSB, half a ramp step from every nominal threshold, and a reported threshold is the midpoint between two samples. A threshold that sits near a sample is still decided by differences far below 0.02 LSB, and neither setting passes a side-by-side comparison. The 20 ps step stays. The progress pauses that the ramp now makes (ngspice stop and resume at every eighth of the ramp) gave the same codes, thresholds and power as a run without them in the large range at tt.
 The boosted reference path then took 68 minutes a ramp run at tt and 80 at ff on the loaded machine, partly from the selector gates doubled as separate instances. The selector gates are now one 4 um pair a tap (tg_switch), the same circuit with half the devices to evaluate.
-A 16-clock ramp at tt spent 73% of its time loading devices, 10% factoring and 3% solving, and took 5,517 points, against 5,300 from the 20 ps step alone, at 3.5 Newton iterations each. The netlist holds 1,366 MOSFETs, 660 of them in the 30 tap selectors. Run side by side on those 16 clocks, bypass = 1 took 253 s against 290 s without it, and it stays. Gear integration took 268 s with 531 rejected points against 163. A 50 ps step with trtol = 2 took 197 s and a 100 ps step with trtol = 1 took 209 s, against 215 s, and they moved the input seen by comparators 1, 8 and 15 at their firing by up to 0.77 and 0.99 mV (0.025 and 0.032 LSB). The progress pauses and a 20 ps tstep left the points unchanged. No setting gives the factor of two that the 20-minute ceiling needs, so the ramp stays over it.
+A 16-clock ramp at tt spent 73% of its time loading devices, 10% factoring and 3% solving, and took 5,517 points, against 5,300 from the 20 ps step alone, at 3.5 Newton iterations each. The netlist holds 1,366 MOSFETs, 660 of them in the 30 tap selectors. Run side by side on those 16 clocks, bypass = 1 took 253 s against 290 s without it, and it stays. Gear integration took 268 s with 531 rejected points against 163. A 50 ps step with trtol = 2 took 197 s and a 100 ps step with trtol = 1 took 209 s, against 215 s, and they moved the input seen by comparators 1, 8 and 15 at their firing by up to 0.77 and 0.99 mV (0.025 and 0.032 LSB). The progress pauses and a 20 ps tstep left the points unchanged. No setting gives the factor of two that the 20-minute ceiling needs, so the ramp stays over it. With the extracted core in the converter, the same 16-clock ramp at tt took 170 s alone on the machine (scratch run), with 5,597 points, 3.45 Newton iterations a point, 7,721 equations, and 121 s of its 167 s analysis loading devices. At that rate the 256-clock ramp takes about 36 minutes a run on an idle core and 45 with eight runs at once, and its six runs alone take more than the 300 CPU-minutes' share that the plan gives the other benches. Splitting a ramp into segments run side by side would bring a run under its ceiling, but not the CPU-minutes. The selectors hold 660 of the 1,366 MOSFETs. The trim needs eleven switches a selector, and every tap lies within 0.26 V of 1.0 V, where both halves of a pair lose drive at ss (first entry), so a single device a tap was not tried.
 
 ## Slice bench judged before the kick settled
 The slice bench judged the second clock edge of each transient and ran 20 transients of 7.6 ns, each with its own operating point. Without mismatch at tt, the same search judged at the second, third, fourth and sixth edges put comparator 15 at +3.56, +5.44, +5.94 and +6.06 mV from its taps. A run took 2.1 minutes at ss in CI against a 1.2-minute ceiling.
 Fix: the bench runs one transient, with three cycles to settle and then one bisection step per clock cycle. The input moves 2.4 ns after an edge, while the hold nodes are isolated. Ten steps over 64 mV each way keep the 0.125 mV bracket. Over the 20 seeds at tt, offset_sigma reads 5.091 mV and trim_residual 0.1249 LSB. The old search judged at the sixth edge reads 5.142 mV and 0.1249 LSB, and judged at the second edge 5.065 mV and 0.1148 LSB, with every seed's offset 2.4 to 2.9 mV lower. A run takes 0.95 minutes on average at ss (longest 1.1) with three at once on the loaded machine.
 
 ## Bench searches longer than their figures need
-The memory, decision and cm searches started wider than their thresholds need, and the decision search was finer than its timed overdrive needs. A memory search of 16 mV and then 2 mV each way read 0.006 LSB at ss as before, in 1.4 minutes against 1.7, but on the extracted core comparator 15 sits 17.6 mV above its taps, outside that window, so the memory bench keeps 32 mV and 4 mV. The decision bench takes 8 steps (0.5 mV) and reads 1.3526 ns against 1.354 ns at ss, in 1.4 minutes against 1.7. The cm bench's code +1 windows are 4 mV each way, and every threshold at ss is unchanged, in 7.9 minutes against 8.2. Judging cm in one transient took 4.7 minutes, but it read 1.156 against 1.131 mV/mV because the kick settles, so it was not kept. A 30 ps step in the track bench read 0.014475 against 0.013448 LSB, and a 25 ps step read 0.06724 LSB, so track keeps 20 ps.
+The memory, decision and cm searches started wider than their thresholds need, and the decision search was finer than its timed overdrive needs. A memory search of 16 mV and then 2 mV each way read 0.006 LSB at ss as before, in 1.4 minutes against 1.7, but on the extracted core comparator 15 sits 17.6 mV above its taps, outside that window, so the memory bench keeps 32 mV and 4 mV. The decision bench takes 8 steps (0.5 mV) and reads 1.3526 ns against 1.354 ns at ss, in 1.4 minutes against 1.7. The cm bench's code +1 windows are 4 mV each way, and every threshold at ss is unchanged, in 7.9 minutes against 8.2. Judging cm in one transient took 4.7 minutes, but it read 1.156 against 1.131 mV/mV because the kick settles, and it was not kept at first. The cm bench judged the second edge after an operating point, which is the slice bench's old error (previous entry), so it now runs one transient as the slice bench does: three cycles to settle, two more after each change of code, and one bisection step a clock cycle. Side by side at ss with the present core (scratch runs, four at once), the old search read 1.072 mV/mV and code steps of 0.262, 0.261 and 0.248 LSB at comparators 1, 8 and 15 in 9.2 minutes, and the new one 1.122 mV/mV and 0.244, 0.269 and 0.254 LSB in 6.0 minutes. A 30 ps step in the track bench read 0.014475 against 0.013448 LSB, and a 25 ps step read 0.06724 LSB, so track keeps 20 ps.
