@@ -2,7 +2,7 @@
 
 gazflash is a 4-bit, 200 MS/s differential flash ADC for the baseband of a wideband FSK receiver, built at transistor level on SKY130 (sky130A). It has two full-scale ranges, 1.0 Vpp and 0.5 Vpp differential, chosen by a pin that follows the receiver's AGC step. Comparator offset is cancelled outside the comparator: each of the fifteen four-input StrongARM comparators picks its own reference taps from a quarter-LSB ladder through transmission-gate selectors, and a calibration search sets each comparator's trim code.
 
-The reference taps reach each comparator as a scaled copy of the held input. Each tap pair is sampled onto its own capacitor CR (83 fF, about CH/15) by an nfet switch S whose gate is one boosted line, PHI_S, so the reference pair sees the same common-mode step and the same kickback division as the hold node when the comparators fire.
+The reference taps reach each comparator as a scaled copy of the held input. Each tap pair is sampled onto its own capacitor CR (59 fF drawn, which with the 25 fF of its wiring makes about CH/15) by an nfet switch S whose gate is one boosted line, PHI_S, so the reference pair sees the same common-mode step and the same kickback division as the hold node when the comparators fire.
 
 ## Block diagram
 
