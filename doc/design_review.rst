@@ -106,7 +106,7 @@ R4-5). The status column says what CI runs today.
      - At PHI_C the reference pairs on CR sat 12 to 19 mV above the held common mode, because the NMOS main switches lowered the hold node while the transmission-gate switch S raised CR. Through the comparator's common-mode sensitivity that was most of a 12 to 15% threshold gain error.
      - serious
      - S is an nfet on one boosted gate line PHI_S, scaled to take the hold node's step, with a low-Vt pfet dummy on CR.
-     - own row threshold_error on the ramp at every corner and range, slice offset, cm bench (run in CI; the common modes still differ by -2.2 to +12.4 mV, and with the extracted core comparators 14 and 15 sit 14 to 18 mV high, so threshold_error is unmet and pending)
+     - own row threshold_error on the ramp at every corner and range, slice offset, cm bench (run in CI; threshold_error met at 0.0625 to 0.25 LSB with the extracted core, after its reference spines were shielded by both hold nets and CR was drawn for its wiring; the common modes still differ by -2.2 to +12.4 mV, and cm_sensitivity is pending)
    * - R3-2
      - Switch S left 7 to 9 mV on CR's differential, growing with the tap, because both halves of a transmission gate inject the same sign.
      - serious
@@ -115,8 +115,8 @@ R4-5). The status column says what CI runs today.
    * - R3-3
      - CR ended tracking 3 to 4 mV short of its taps at ss, and comparator 15 remembered the previous sample by 0.085 LSB.
      - serious
-     - A stiffer ladder, wider selector gates and the nfet S. CR ends 0.002 to 0.045 LSB from its taps in scratch runs, mostly from the ladder's own disturbance.
-     - memory bench and own row memory at every corner (runs in CI; met on the core's schematic, unmet on the extracted core and pending)
+     - A stiffer ladder, wider selector gates and the nfet S. CR ends 0.002 to 0.045 LSB from its taps in scratch runs, mostly from the ladder's own disturbance. On the drawn core each reference spine runs between one shield spine of each hold net, so a differential step of the hold nodes does not reach CR.
+     - memory bench and own row memory at every corner (runs in CI; met at 0.006 LSB on the extracted core)
    * - R3-4
      - Codes 0 and 15 were missing at ff in the large range, from the gain error of R3-1 and R3-2.
      - serious
@@ -131,7 +131,7 @@ R4-5). The status column says what CI runs today.
      - The whole CI run took 51 minutes and 377 CPU-minutes, and one ramp run 36.5 minutes at ss.
      - moderate
      - Ceilings a run from the plan, bench times printed against them. No simulator setting passed the side-by-side ramp comparison, so none changed.
-     - tools/bench_times.py in the CI log (the ramp, cm and track runs are over their ceilings, and the runs over 300 CPU-minutes, pending)
+     - tools/bench_times.py in the CI log (the ramp, slice, cm, memory and track runs are over their ceilings with eight runs at once, the ramp most, and the runs are over 300 CPU-minutes; pending as run_time)
    * - R4-1
      - Benches share no results, so the model bench cannot read the block benches' figures.
      - serious

@@ -29,33 +29,33 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 A calibration decision takes N_SETTLE = 10 clock cycles, of which the replica pair tracks during the first 6. Both numbers are defined once, in benches/calibration_timing.spice.
 ## Results
 
-Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 172ec4f, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. Rows marked pending stand in `signoff/pending` with their reasons.
+Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 4aa21f8, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
 | ramp_missing_codes, ramp_reversals | 0 | 0 | every corner, both ranges | schematic with extracted core | met |
-| power | at most 3 mW | 2.101 mW | tt, large range (2.016 mW small) | schematic with extracted core | met |
+| power | at most 3 mW | 2.099 mW | tt, large range (2.015 mW small) | schematic with extracted core | met |
 | bootstrap_startup | at most 4 cycles | 2 cycles | every corner | schematic | met |
-| offset_sigma | at most 8 mV | 7.22 mV | ff, 20 seeds (7.15 to 7.22 over the corners) | extracted core | met |
-| offset_sigma_stretch | at most 5 mV | 7.22 mV | ff, 20 seeds | extracted core | stretch, missed |
-| trim_residual | at most 0.3 LSB | 0.123 LSB | ff | extracted core | met |
-| decision_time | at most 2.0 ns | 1.963 ns | ss, from the CLK pin | extracted core | met |
-| core_decision_time | at most 2.0 ns | 1.966 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
+| offset_sigma | at most 8 mV | 4.46 mV | ff, 20 seeds (4.41 to 4.46 over the corners) | extracted core | met |
+| offset_sigma_stretch | at most 5 mV | 4.46 mV | ff, 20 seeds | extracted core | stretch, met |
+| trim_residual | at most 0.3 LSB | 0.122 LSB | tt and ss (60 seeds) | extracted core | met |
+| decision_time | at most 2.0 ns | 1.987 ns | ss, from the CLK pin | extracted core | met |
+| core_decision_time | at most 2.0 ns | 1.985 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
 | model_dnl, model_inl, model_sndr, model_agreement | see the specification | not measured | | model not built | pending |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | logic not built | pending |
-| threshold_error (own) | at most 0.25 LSB | 0.6875 LSB | ss, large range (0.4375 to 0.6875) | extracted core | pending |
-| memory (own) | at most 0.03 LSB | 0.214 LSB | ss (0.078 at tt, 0.018 at ff) | extracted core | pending |
+| threshold_error (own) | at most 0.25 LSB | 0.25 LSB | ff, large range (0.0625 to 0.25) | schematic with extracted core | met |
+| memory (own) | at most 0.03 LSB | 0.006 LSB | tt, ss and ff | extracted core | met |
 | stress_device_voltage (own) | at most 1.95 V | 1.938 V | ff | schematic | met |
 | stress_device_voltage_cold (own) | at most 1.95 V | 1.946 V | ff, -40 C | schematic | met |
-| track_error (own) | at most 0.05 LSB | 0.0134 LSB | ss (0.0085 to 0.0134) | schematic | met |
-| cm_sensitivity (own) | at most 0.05 mV/mV | 1.09 mV/mV | ss (0.73 to 1.09) | schematic | pending |
-| calpath_difference (own) | at most 0.05 LSB | 0.081 LSB | ff, comparator 1 (0.009 to 0.081) | schematic with extracted core | pending |
-| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.064 LSB | ff, 85 C, 1.71 V, comparator 1 | schematic with extracted core | pending |
-| calpath_common_mode (own) | at most 1.3 mV | 6.68 mV | tt, comparator 1 (0.12 to 6.68) | schematic with extracted core | pending |
+| track_error (own) | at most 0.05 LSB | 0.0136 LSB | ss (0.0084 to 0.0136) | schematic | met |
+| cm_sensitivity (own) | at most 0.05 mV/mV | 1.12 mV/mV | ss (0.68 to 1.12) | schematic | pending |
+| calpath_difference (own) | at most 0.05 LSB | 0.084 LSB | ff, comparator 15 (0.002 to 0.084) | schematic with extracted core | pending |
+| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.070 LSB | ff, 85 C, 1.71 V, comparator 15 (0.013 at comparator 1) | schematic with extracted core | pending |
+| calpath_common_mode (own) | at most 1.3 mV | 6.51 mV | tt, comparator 1 (0.24 to 6.51) | schematic with extracted core | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, its extraction matches its schematic in netgen, and both planted faults were caught. On the core's schematic the same rows read 4.83 to 5.15 mV of offset sigma, 1.354 ns of decision time, 0.0625 to 0.3125 LSB of threshold error and 0.002 to 0.006 LSB of memory (clean-clone CI run of commit 0dd13ac).
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, its extraction matches its schematic in netgen, and both planted faults were caught.
 
-The extraction moves comparators 14 and 15 by 14 to 16 mV above their taps at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic. Their offsets at the nominal code average +16.4 to +23.5 mV over the corners, and the largest of the 60 seeds (35.9 mV at ss) leaves 3.2 mV of the trim's 39.1 mV reach. The extraction also couples each reference to the opposite hold node by 12.6 and 15.5 fF, and comparator 15 then remembers the previous sample by 0.214 LSB at ss. The design notes describe both, with what has been measured of their causes.
+At the nominal code the slice bench puts comparator 15 +3.9 to +7.9 mV and comparator 14 +6.3 to +9.9 mV from their taps on average over the corners, and the largest of the 60 seeds (19.6 mV, comparator 14 at ss) leaves 19.5 mV of the trim's 39.1 mV reach. Before the reference spines were shielded by both hold nets and CR was drawn for its wiring, the same rows read 7.15 to 7.22 mV of offset sigma, 0.44 to 0.69 LSB of threshold error and 0.018 to 0.214 LSB of memory (clean-clone CI run of commit 172ec4f); the design notes give the cause and the attempts.
 
 The doc/crossed_corners.md table gives each block's shortest bench at seven crossings of process, supply, temperature and passives, run outside CI on the schematic. Only the calibration path at ff, 85 C and 1.71 V failed there, and it is kept as an own row.
 
@@ -65,18 +65,18 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 
 | Bench | Runs | Longest run | Plan's ceiling |
 |---|---|---|---|
-| ramp | 6 | 46.2 min | 20 min |
-| slice | 60 | 1.6 min | 1.2 min |
-| cm | 3 | 8.0 min | 2 min |
-| memory | 3 | 2.7 min | 2 min |
-| track | 3 | 2.6 min | 2 min |
+| ramp | 6 | 50.7 min | 20 min |
+| cm | 3 | 6.7 min | 2 min |
+| memory | 3 | 3.0 min | 2 min |
+| track | 3 | 2.9 min | 2 min |
+| slice | 60 | 1.9 min | 1.2 min |
+| calpath | 8 | 1.9 min | 2 min |
 | decision | 1 | 1.9 min | 2 min |
-| calpath | 8 | 1.8 min | 2 min |
-| startup | 3 | 1.7 min | 2 min |
-| stress | 2 | 1.5 min | 2 min |
-| decision on the extracted core | 1 | 1.4 min | 2 min |
+| startup | 3 | 1.9 min | 2 min |
+| stress | 2 | 1.7 min | 2 min |
+| decision on the extracted core | 1 | 1.7 min | 2 min |
 
-The runs took 412 CPU-minutes in all, against the plan's 300, and the bench runs 57 minutes of wall time, against the aim of 30. The whole `.ci/run` took about 58 minutes. The bench_times line of that log read 144 CPU-minutes, because the tool then took a log's whole-second creation time as the run's start only when it was not earlier than the deck's, which dropped the ramp's own log; the figures above are the fixed tool's reading of the same run folders. The slice bench runs one transient a seed and is within its ceiling on a lightly loaded machine (about 1 minute), but not with eight runs at once. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 450 CPU-minutes in all, against the plan's 300, and the bench runs 61 minutes of wall time, against the aim of 30. The whole `.ci/run` took about 64 minutes. The same benches took 412 CPU-minutes and 46.2 minutes a ramp run in the clean-clone run of commit 172ec4f on the same machine. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 
@@ -96,7 +96,7 @@ Run the main job, the whole converter's ramp at the typical corner in both range
 make ramp
 ```
 
-It prints a progress line at every eighth of each ramp. A ramp run takes about 45 minutes on one thread.
+It prints a progress line at every eighth of each ramp. A ramp run takes about 36 minutes alone on one thread (scaled from a 16-clock run), and 45 to 55 minutes with eight runs at once.
 
 Run the tests, which is what CI runs (pytest, then `signoff run` whole on signoff/gazflash.toml and signoff/core.toml, then the bench times):
 

@@ -68,7 +68,7 @@ Fix: clock_gen drives the replica phase as NOR(PHI_C, KEN) without CLK, so the r
 ## Calibration path settling through the ladder
 The calpath bench read 0.42 LSB at ss, with the hold nodes 11.6 mV short of their taps after four tracking cycles. Each firing lowers the hold nodes by 60 to 150 mV, and the replica pair recharges them from the ladder, so the current flows through the ladder as well as the multiplexer. While it flowed, T(28) sagged by 13 mV and T0 by 10 mV at the end of tracking, and the hold nodes settled toward those lowered taps with a time constant near 10 ns. A wider multiplexer moved more of the drop into the ladder, which is why it made the difference larger. At the opening, the replica's bottom-plate pull-down on PHIB dragged the multiplexer node down by about 285 mV through XMI while the sampling device was still on, so the hold nodes opened 16 to 18 mV lower in common mode than in conversion, and the ladder was still 7.5 mV low when the comparators fired.
 Fix: the multiplexer gates are 6 um pairs (near 3 kohm from the references to the hold node at ss, time constant near 4 ns). The replica pair is the cell replica_switch, whose bottom plate is pulled down by BL after the gate has fallen. A decision takes N_SETTLE = 10 cycles with 6 tracking cycles, defined once in benches/calibration_timing.spice. At ss comparator 15 reads 0.026 LSB with a hold error of 0.08 mV. Twenty tracking cycles read 0.17 LSB with the old reference samplers, and twelve of sixteen read 0.025 LSB.
-Still open: at ff a differential step about 1.9 mV larger than the main switches' remains (0.073 LSB at comparator 15 in the scratch run, 0.085 LSB in the clean-clone CI run after the selector gates were merged and the ladder units lengthened). A 1.2 or 2.4 pF capacitor on the multiplexer output cut that to 0.035 and 0.028 LSB, but moved the held common mode 9.8 and 12.7 mV from conversion, so it was not kept.
+Still open: at ff a differential step about 1.9 mV larger than the main switches' remains (0.073 LSB at comparator 15 in the scratch run, 0.085 LSB in the clean-clone CI run after the selector gates were merged and the ladder units lengthened, and 0.084 LSB in the clean-clone CI run of commit 4aa21f8 with the redrawn core, where comparator 1 reads 0.002 LSB at ff and 0.054 LSB at ss). A 1.2 or 2.4 pF capacitor on the multiplexer output cut that to 0.035 and 0.028 LSB, but moved the held common mode 9.8 and 12.7 mV from conversion, so it was not kept.
 
 ## Ladder unit too short for Magic's rules
 Magic's full rules flagged every res_high_po strip of the drawn core (P+poly.1a, 128 markers). Magic takes the resistor body as the marked length less a 0.08 um contact surround at each end, so a 0.5 um unit measured 0.34 um against its 0.35 um rule. The KLayout deck passed the same layout.
@@ -78,11 +78,12 @@ Fix: every ladder unit is 0.51 um long, which raises each unit by about 1% and l
 The first drawn core could not decide in the decision bench, because D14 was still low at the end of the window even 64 mV above nominal. The channel wiring put 40 to 60 fF on each fast comparator node, and adjacent tracks coupled outp to outn by 6 fF. Seven layout versions then brought the extracted time at ss to 2.05 ns.
 Fix: each comparator's latch, output inverters and regenerative pair mirror each other about a 2 um corridor that holds only the outn and outp spines. The xa and xb precharge pfets stand between the quad and the latch. Halves that stand apart share one track next to the row (outn and outp, set and rst, the pull-up midpoints), Q and QB cross over below them, and xa and xb lie on either side of the tail further out. The fast nodes now carry 9.1 fF (outn, outp), 5.1 fF (set, rst), 11.5 fF (Q, QB) and 17.7 fF (xa, xb, of which 6.9 fF to the tail). The decision bench reads 1.966 ns at ss on the extraction, against 1.354 ns on the schematic. With xa and xb on neighbouring tracks and no tail between them it read 1.906 ns at the same trip point, but its halves were 0.45 fF apart, and that layout was not kept.
 
-## Comparator 15's threshold moves on the extracted core (open)
+## Comparator 15's threshold moves on the extracted core
 With the first drawn core the decision bench found comparator 15's trip point at 189.8 mV at ss, against 223.1 mV on the schematic. RP15's spine ran 1.2 um from the PHI_S spine and took 3.55 fF from it, against 0.62 fF on RN15 (RP14 took 3.46 fF from PHI_SB), so the falling PHI_S pulled RP15 down after S had opened. Removing only those capacitances from the extraction moved the trip point to 262.9 mV. The rest came from unequal loading of the comparator's own halves: removing the wiring on outp and outn, or on set, rst, Q and QB, moved it by -24 mV each, and on the tail by -9 mV. Measured sensitivities are 13.5 mV per fF on xa, 6.3 mV per fF on outn, and 34 mV per fF between outn and PHI_C.
 Fix: the reference spines run between shield spines of the hold nets, which keep the switch phases off them, and the reference tracks lie between the hold tracks. (At first both shields of a reference were its own side's hold net, on the view that such wiring shares the hold node's kickback; that gave the memory of the next entry, and each reference now has one shield of each hold net.) Each comparator is mirrored as in the previous entry, the stubs of both halves of a pair reach across the far half's track, and 4.8 um more track on xa and 4.0 um on outp balance what the channel leaves. The extracted halves now differ by 0.03 fF (xa, xb), 0.05 fF (outn, outp) and 0.04 fF to PHI_C.
-Still open: comparator 15 trips at 236.1 mV at ss and comparator 14 at 202.0 mV, 12.8 and 10.5 mV above the schematic. Loads on both halves move the trip point without any mismatch. On the schematic, 17 fF on both xa and xb raise it by 9.0 mV, 27 fF on the tail by 5.1 mV and 9.5 fF on each reference by 5.6 mV, while 9 fF on outn and outp move it by 0.3 mV. Wiring from a reference to ground upsets the CH/15 balance of CR by about 0.6 mV per fF, and about 9.6 fF remain on each reference. A CR about 9 fF smaller (5.93 um) took 5.6 mV off comparator 15 and 4.8 mV off comparator 14 on the extraction. The rest comes from the load on xa and xb.
+That layout left comparator 15 tripping at 236.1 mV at ss and comparator 14 at 202.0 mV, 12.8 and 10.5 mV above the schematic. Loads on both halves move the trip point without any mismatch. On the schematic, 17 fF on both xa and xb raise it by 9.0 mV, 27 fF on the tail by 5.1 mV and 9.5 fF on each reference by 5.6 mV, while 9 fF on outn and outp move it by 0.3 mV. Wiring from a reference to ground upsets the CH/15 balance of CR by about 0.6 mV per fF, and about 9.6 fF remain on each reference. A CR about 9 fF smaller (5.93 um) took 5.6 mV off comparator 15 and 4.8 mV off comparator 14 on the extraction. The rest comes from the load on xa and xb.
 With the extraction in the converter (clean-clone CI run of commit 172ec4f), the ramp puts comparators 14 and 15 13.7 and 15.6 mV above their ideal thresholds at tt in the small range, against at most 7.8 mV for the thirteen comparators on the schematic, so threshold_error reads 0.44 to 0.69 LSB. The slice offsets average +16.4 to +23.5 mV over the corners, and the largest, 35.9 mV at ss, leaves 3.2 mV of the trim's 39.1 mV reach. A version with a corner-following VM (signoff run of commit 58a3b92) reached 40.4 mV, just beyond it.
+Fix: CR is drawn 5.25 um (59 fF) instead of 6.3 um (84 fF), so that CR and the 25 fF of its reference net's wiring that holds still while the comparator fires make CH/15 again, and each reference runs between a shield of each hold net (next entry). The converter and the benches that build their own converter carry the same 25 fF as an estimate on the reference nets outside the core, so the thirteen comparators on the schematic keep their balance. In scratch runs at ss the decision bench's trip point moved from 236.1 to 224.6 mV with CR at 5.4 um and to 221.6 mV at 5.25 um, against 217.9 mV nominal. In the clean-clone CI run of commit 4aa21f8 the ramp reads 0.0625 to 0.25 LSB of threshold error (worst at ff in the large range, at comparator 1 on the schematic, where comparators 14 and 15 sit within 0.0625 LSB of their taps), the slice offsets at the nominal code average +3.9 to +9.9 mV over the corners with the largest at 19.6 mV, and offset_sigma reads 4.41 to 4.46 mV. The decision time at ss rose to 1.987 ns, 13 ps short of the row's 2.0 ns.
 
 ## Memory of the extracted core
 On the extracted core the memory bench at ss found comparator 15 at 234.4 mV after a sample at -8 LSB and at 241.1 mV after one at +8 LSB, 0.214 LSB apart against 0.03 LSB (0.006 LSB on the schematic), and 0.078 and 0.018 LSB at tt and ff (clean-clone CI run of commit 172ec4f). The extraction coupled RP15 to HOLDN by 12.6 fF and RN15 to HOLDP by 15.5 fF, because each reference spine ran between two spines of one hold net. A differential step of the hold nodes at the start of tracking then kicks the references differentially, and S and the selector do not restore CR before it opens.
