@@ -684,7 +684,9 @@ def place_spines(order, channels, pins, reach):
     """Spines for nets that reach more than one channel, each just beyond the rows it passes."""
     spines = {net: [x] for net, x in CENTRE_SPINES.items()}
     for net, x, _ in SHIELDS:
-        spines.setdefault(net, []).append(x)
+        # a shield between two references is listed for each of them, and drawn once
+        if x not in spines.setdefault(net, []):
+            spines[net].append(x)
     fixed = {net: x for row in order for net, x in row.spines.items()}
     for side in (1, -1):
         wanted = []
