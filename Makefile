@@ -3,9 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/gazflash.toml
 CORNER ?= tt
-BENCHES := ramp startup stress track slice decision memory cm calpath comparator_offset comparator_decision
+BENCHES := ramp startup stress track slice decision memory cm calpath model model_noise model_track selorder \
+	direct_search comparator_offset comparator_decision
 
-.PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) pytest signoff test times clean
+.PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) logic flow model plots \
+	direct-search pytest signoff test times clean
 
 all: netlists
 
@@ -23,7 +25,8 @@ build/.setup: requirements.txt
 	@mkdir -p build && touch $@
 
 # generated netlists
-netlists: cells/gazflash_analog.spice benches/preset_nominal.spice benches/preset_calibration.spice
+netlists: cells/gazflash_analog.spice benches/preset_nominal.spice benches/preset_calibration.spice \
+	benches/preset_search.spice benches/preset_rtl_select.spice
 
 cells/gazflash_analog.spice: tools/make_top.py
 	$(PYTHON) tools/make_top.py $@
@@ -33,6 +36,23 @@ benches/preset_nominal.spice: tools/trim_preset.py tools/make_top.py
 
 benches/preset_calibration.spice: tools/trim_preset.py tools/make_top.py
 	$(PYTHON) tools/trim_preset.py $@ --name gazflash_calpreset --calibration
+
+benches/preset_search.spice: tools/trim_preset.py tools/make_top.py
+	$(PYTHON) tools/trim_preset.py $@ --name gazflash_searchpreset --calibration --free 1,15
+
+# calibration logic
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+RTL := rtl/gazflash_cal.sv
+
+rtl/calibration_timing.svh: tools/make_timing.py benches/calibration_timing.spice
+	$(PYTHON) tools/make_timing.py benches/calibration_timing.spice $@
+
+# select lines of comparator 15 that the RTL drives at codes -5, 0 and +5
+benches/preset_rtl_select.spice: benches/selorder_tb.sv $(RTL) rtl/calibration_timing.svh
+	@mkdir -p build/selorder
+	iverilog -g2012 -I rtl -o build/selorder/selorder.vvp benches/selorder_tb.sv $(RTL) $(CELL_MODELS)
+	vvp -n build/selorder/selorder.vvp +out=$@
 
 # drawn core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,6 +94,28 @@ ramp: setup netlists layout
 # one bench at one corner (make sim-slice CORNER=ss)
 $(addprefix sim-,$(BENCHES)): sim-%: setup netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# calibration logic benches in Icarus, and the OpenROAD flow
+logic: netlists
+	bash benches/logic.sh
+
+flow: netlists
+	bash flow/flow.sh
+
+# real-number model with its own transistor characterisation at one corner, both seeds
+model: setup netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 2
+
+# datasheet plots from the ramp and model runs of the last signoff run
+SPEC := build/signoff/$(basename $(notdir $(CONFIG)))/spec
+plots:
+	$(PYTHON) tools/datasheet_plots.py --ramp-small $(SPEC)/ramp/tt_range_0 --ramp-large $(SPEC)/ramp/tt_range_1 \
+		--model $(SPEC)/model/ss_sample_1 --out doc
+
+# first-flip search through the calibration path on transistors, outside CI
+direct-search: setup netlists layout
+	signoff sim $(CONFIG) direct_search --corner tt --at under_test=1,15 --out build/direct/tt
+	signoff sim $(CONFIG) direct_search --corner ss --at under_test=15 --out build/direct/ss
 
 # tests
 pytest: setup

@@ -10,7 +10,7 @@ gazflash calpath, comparator input through the replica path and through the 50 o
 * timing
 .param period=5n
 .param clock_delay=1n
-.param logic_delay=0.3n
+.param logic_delay=2.3n
 .param edge=100p
 .param rise0={clock_delay}
 .param fall0={clock_delay+period/2}
@@ -44,18 +44,17 @@ Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
 
 * calibration logic
-* CAL_TRACK moves 0.3 ns after a rising clock edge and CAL_FIRE 0.3 ns after a falling one, as
-* registered logic would drive them. The replica pair follows CAL_TRACK alone, so it opens
-* 0.3 ns after the edge that ends the last tracking cycle, while CLK holds PHI_C off until it falls.
+* CAL_TRACK and CAL_FIRE move logic_delay after a falling clock edge, as the calibration logic
+* launches them, with the slow corner's clock-to-output delay of its routed netlist. A slot starts
+* at the falling edge after a firing, tracks for tracking_cycles and fires at its n_settle-th rise.
 * The comparators fire once at rise 1 with the replica pair open, so that the judged decision
-* starts from the kickback that the previous decision leaves on the hold nodes. The judged
-* decision runs for n_settle cycles from rise 1 and ends with the judged firing.
+* starts from the kickback that the previous decision leaves on the hold nodes.
 Vcal_en cal_en_src 0 {vdd}
 Rcal_en cal_en_src cal_en 50
 Vcal_track cal_track_src 0 pwl(0 {vdd}
 + {rise0+logic_delay} {vdd} {rise0+logic_delay+edge} 0
-+ {first_fire+logic_delay} 0 {first_fire+logic_delay+edge} {vdd}
-+ {track_end+logic_delay} {vdd} {track_end+logic_delay+edge} 0)
++ {first_fire+period/2+logic_delay} 0 {first_fire+period/2+logic_delay+edge} {vdd}
++ {track_end+period/2+logic_delay} {vdd} {track_end+period/2+logic_delay+edge} 0)
 Rcal_track cal_track_src cal_track 50
 Vcal_fire cal_fire_src 0 pwl(0 0
 + {fall0+logic_delay} 0 {fall0+logic_delay+edge} {vdd}

@@ -5,8 +5,9 @@ The plan was reviewed before design work against the specification alone. Each
 finding below is a failing case that the reviewers worked by hand, with the fix
 now in the design and the bench or test that covers it. A second reading of the
 plan added the cases R2-1 to R2-3. The first transistor netlist was then read and
-simulated again (R3-1 to R3-6), and the revised plan reviewed once more (R4-1 to
-R4-5). The status column says what CI runs today.
+simulated again (R3-1 to R3-6), the revised plan reviewed once more (R4-1 to
+R4-5), and the drawn converter with the plan for the logic and the model read
+again (R5-1 to R5-7). The status column says what CI runs today.
 
 .. list-table::
    :header-rows: 1
@@ -41,27 +42,27 @@ R4-5). The status column says what CI runs today.
      - The replica switch's charge goes into the taps next to the comparator under calibration just before it fires.
      - serious
      - The replica pair opens four cycles before the comparators fire (N_SETTLE = 10 with 6 tracking cycles, from benches/calibration_timing.spice).
-     - calpath bench and own row calpath_difference at comparators 1 and 15 (runs in CI; unmet at ff and pending)
+     - calpath bench and own row calpath_difference at comparators 1 and 15, with CAL_TRACK and CAL_FIRE launched from the falling edge with the routed logic's delays (runs in CI; unmet at ss at comparator 1 and pending)
    * - DR-06
      - About 90 flip-flops clocked while idle and registered one-hot select lines draw several times the logic's power line.
      - serious
      - The logic gates its own clock while idle and decodes binary codes with gates.
-     - flow bench idle power (not built)
+     - flow bench idle_power_mw and a goal of 0.05 mW on it (runs in CI; 0.219 mW, unmet and pending, because the tree builder put 16x buffers on the free-running clock)
    * - DR-07
      - The agreement row compared the slice's best-code residual with the model's first-flip residual.
      - serious
      - The model bench applies the first-flip search to the extracted slice and to the model alike.
-     - model bench agreement (not built)
+     - model bench, agreement_lsb, which applies the first-flip rule with the calibration term to the extracted slice's thresholds and compares the model at the same code (runs in CI)
    * - DR-08
      - Kind models has no DRC, LVS or extraction check for the drawn core.
      - serious
      - The core gets a second configuration of kind analog when it is drawn.
-     - signoff/core.toml with DRC, LVS and core_decision_time on the extraction (runs in CI; the decision row is unmet and pending)
+     - signoff/core.toml with DRC, LVS and core_decision_time on the extraction (runs in CI; met)
    * - DR-09
      - D was marked valid while the ladder still carried the old range, and a range change during a search was undefined.
      - moderate
      - BUSY is high from reset and from every synchronised change, a change restarts the wait, and the synchroniser has a reset value.
-     - logic bench (not built)
+     - logic bench, with a range change mid-count, during the wait, twice within the wait and at reset release (runs in CI)
    * - DR-10
      - With the previous sample still on the hold capacitor, the boosted gate-to-channel voltage exceeds 1.95 V at ff for a boost ratio of 0.89 or more.
      - moderate
@@ -71,12 +72,12 @@ R4-5). The status column says what CI runs today.
      - N_SETTLE was defined two ways, one cycle apart.
      - moderate
      - One definition, now 10 cycles a decision with 6 of tracking (benches/calibration_timing.spice) and 64 cycles for a new comparator.
-     - calpath bench reads the definition (runs in CI), logic bench (not built)
+     - calpath bench and the RTL read the definition, the RTL through a header that tools/make_timing.py writes from it, and the logic bench checks the slot timing (runs in CI)
    * - DR-12
      - Four 0.02 LSB error terms give a 95th-percentile DNL of 0.305 LSB.
      - moderate
      - The terms are sigmas whose root-sum-square is at most 0.03 LSB.
-     - model bench DNL (not built)
+     - model bench, dnl_p95_lsb (runs in CI)
    * - DR-13
      - The plan's run-time ceilings summed past the CI budget.
      - moderate
@@ -86,22 +87,22 @@ R4-5). The status column says what CI runs today.
      - The SNDR row took a 95th percentile where the specification gives a plain minimum.
      - moderate
      - The figure is the lowest SNDR of the 200 draws.
-     - model bench SNDR (not built)
+     - model bench, sndr_db, the lowest of 200 draws (runs in CI)
    * - R2-1
      - A sampling path that leaves 3 to 8% of each step untracked distorts a 97 MHz tone by about 1 LSB, yet passes the slow ramp, the start-up and the stress rows, and the model has no term for it.
      - serious
      - A transistor bench drives the loaded sampling path with a full-scale tone near 97 MHz at every corner and holds the per-sample error to 0.05 LSB. The model will take that error.
-     - track bench and own row track_error at every corner (runs in CI), model term (not built, pending)
+     - track bench and own row track_error at every corner (runs in CI). The model bench takes the residual from its own shorter track simulation at its corner (runs in CI), but not the sampling path's gain loss (pending as model_track_gain)
    * - R2-2
      - The bit order of SELN was undefined, so the logic and the selector could disagree and every code would move only the reference common mode. Code 0 hides it.
      - serious
      - Bit i of both buses is trim code i - 5, so SELN[k][10] selects T(-4(k-8)-5). The top wires each selector in that order.
-     - tests/test_netlists.py checks the top's selector wiring and the preset at codes -5, 0 and +5 (runs in CI), transistor bench from RTL select lines (not built, pending)
+     - tests/test_netlists.py checks the top's selector wiring and the preset at codes -5, 0 and +5, and the selorder bench finds comparator 15's threshold at codes -5, 0 and +5 on select lines that the RTL drives, held by own rows rtl_code_span and rtl_code_order (run in CI)
    * - R2-3
      - Comparators still waiting for calibration at code -5 decide differently from conversion, so the kickback that comparator 1 is trimmed against never occurs in use.
      - moderate
      - Every code is set to 0 at the start of a search and only the comparator under search steps from -5.
-     - calpath bench at comparator 1 with every other code at 0 (runs in CI), logic bench (not built)
+     - calpath bench at comparator 1 with every other code at 0, and the logic bench, which checks every code at 0 when a search starts (run in CI)
    * - R3-1
      - At PHI_C the reference pairs on CR sat 12 to 19 mV above the held common mode, because the NMOS main switches lowered the hold node while the transmission-gate switch S raised CR. Through the comparator's common-mode sensitivity that was most of a 12 to 15% threshold gain error.
      - serious
@@ -136,7 +137,7 @@ R4-5). The status column says what CI runs today.
      - Benches share no results, so the model bench cannot read the block benches' figures.
      - serious
      - The model bench simulates its own inputs in each run.
-     - model bench (not built)
+     - model bench, which runs its own calpath, comparator-instance, noise, track and converter simulations at its corner and seed (runs in CI)
    * - R4-2
      - The plan's CI table did not close at 300 CPU-minutes.
      - serious
@@ -157,3 +158,39 @@ R4-5). The status column says what CI runs today.
      - moderate
      - Every time is counted from CLK, and the decision bench measures from the CLK pin.
      - decision bench and decision_time on the extracted core (runs in CI), core_decision_time on the extracted core (runs in CI)
+   * - R5-1
+     - Calibration lands each threshold where its own path puts it. The replica path's common-mode difference, through the comparator's common-mode sensitivity, moves comparator 1's calibrated threshold by about 0.18 LSB at tt.
+     - serious
+     - The model carries the term (e_cal - e_conv) - s_k dcm for each comparator from figures that its bench measures at its corner and seed, defined once in gazflash/calterm.py. A direct first-flip search through the calibration path on transistors checks the term (design notes).
+     - model bench calibration term and tests/test_model.py for its sign (run in CI), make direct-search (outside CI, recorded in the design notes)
+   * - R5-2
+     - The agreement figure jumped by a whole trim step when two quantising searches differed near a flip.
+     - serious
+     - The agreement compares the model and the slice at the code that the transistor side's first-flip rule keeps, with a noiseless model.
+     - model bench, agreement_lsb (runs in CI)
+   * - R5-3
+     - CAL_FIRE launched from the rising edge would move PHI_C late and cut off the decisions nearest the flip.
+     - serious
+     - Every control of the calibration logic is launched from the falling edge. The flow holds CAL_EN, CAL_FIRE and CAL_TRACK to the next rising edge, and the calpath bench and the direct search take their edges from the routed logic at ss.
+     - flow bench setup and hold slack, calpath bench, direct search (run in CI, except the direct search)
+   * - R5-4
+     - The model, its fault and the logic would push CI past its limit.
+     - serious
+     - The model bench's transistor simulations are shortened, and the model fault is aimed at a two-run own row (model_offset_sigma) instead of the model rows.
+     - tools/bench_times.py in the CI log (the model bench's time against its 12-minute ceiling is in the README)
+   * - R5-5
+     - The DNL row had almost no margin against the ideal LSB at ss.
+     - moderate
+     - DNL is taken against the end-point step and INL against the end-point line.
+     - model bench, dnl_p95_lsb and inl_p95_lsb, and tests/test_linearity.py (run in CI)
+   * - R5-6
+     - The decision row is met by 13 ps at ss on the extraction.
+     - moderate
+     - The comparator, clock_gen and the core are left as they are.
+     - decision_time and core_decision_time (run in CI)
+   * - R5-7
+     - BUSY lasts longer than the search, up to 17,526 cycles.
+     - moderate
+     - The datasheet quotes 17,526 cycles (87.63 us).
+     - logic bench, which counts BUSY with no comparator flipping (runs in CI)
+

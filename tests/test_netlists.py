@@ -1,5 +1,6 @@
 """Generated top and preset netlists"""
 
+import os
 import re
 import subprocess
 import sys
@@ -30,12 +31,34 @@ def test_committed_top_is_generated(tmp_path):
 @pytest.mark.parametrize("name, arguments", [
     ("preset_nominal", ["--codes", "0"]),
     ("preset_calibration", ["--name", "gazflash_calpreset", "--calibration"]),
+    ("preset_search", ["--name", "gazflash_searchpreset", "--calibration", "--free", "1,15"]),
 ])
 def test_committed_preset_is_generated(tmp_path, name, arguments):
     print(f"regenerating {name}")
     out = tmp_path / "preset.spice"
     subprocess.run([sys.executable, str(ROOT / "tools/trim_preset.py"), str(out), *arguments], check=True)
     assert out.read_text() == (ROOT / f"benches/{name}.spice").read_text()
+
+
+def test_committed_rtl_select_lines_are_generated(tmp_path):
+    print("regenerating comparator 15's select lines from the calibration RTL in Icarus")
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    program = tmp_path / "selorder.vvp"
+    out = tmp_path / "select.spice"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
+                    str(ROOT / "benches/selorder_tb.sv"), str(ROOT / "rtl/gazflash_cal.sv"),
+                    str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")], check=True)
+    subprocess.run(["vvp", "-n", str(program), f"+out={out}"], check=True)
+    assert out.read_text() == (ROOT / "benches/preset_rtl_select.spice").read_text()
+
+
+def test_free_comparators_become_ports():
+    print("bringing comparators 1 and 15 out of a preset")
+    text = trim_preset.preset("probe", [0] * 15, calibration=True, free=(1, 15))
+    header = re.sub(r"\n\+", " ", text).splitlines()[3].split()
+    assert "SELP_1_0" in header and "SELNB_15_10" in header and "SELP_2_0" not in header
+    nodes = dict(zip(make_top.ports(), instances(text)["XANA"]))
+    assert nodes["SELP_15_3"] == "SELP_15_3" and nodes["SELP_14_5"] == trim_preset.HIGH
 
 
 OUTSIDE_CORE = [k for k in range(1, 16) if k not in make_top.CORE_COMPARATORS]

@@ -10,7 +10,8 @@ CORNERS = ("tt", "ss", "ff")
 
 # ceilings a run and for the whole run, in one-thread minutes
 CEILING_MIN = {"ramp": 20, "slice": 1.2, "memory": 2, "calpath": 2, "cm": 2, "track": 2,
-               "startup": 2, "decision": 2, "stress": 2, "model": 4}
+               "startup": 2, "decision": 2, "stress": 2, "model": 12, "model_offset": 2, "model_noise": 2,
+               "selorder": 2, "logic": 2, "flow": 15}
 TOTAL_CEILING_MIN = 300
 
 
@@ -79,7 +80,7 @@ def minutes(runs):
 
 def report(folders):
     """Lines of the table, and the count of runs that left no log."""
-    lines = [f"{'bench':<10} {'runs':>5}" + "".join(f" {corner + ' min':>8}" for corner in CORNERS)
+    lines = [f"{'bench':<13} {'runs':>5}" + "".join(f" {corner + ' min':>8}" for corner in CORNERS)
              + f" {'longest min':>12} {'ceiling':>8}"]
     total, count, missing = 0.0, 0, 0
     for folder in folders:
@@ -92,7 +93,7 @@ def report(folders):
             longest = max(known) / 60 if known else None
             ceiling = CEILING_MIN.get(bench)
             over = "  over its ceiling" if ceiling is not None and longest is not None and longest > ceiling else ""
-            lines.append(f"{bench:<10} {len(runs):>5}" + "".join(f" {minutes(corners.get(corner, [])):>8}" for corner in CORNERS)
+            lines.append(f"{bench:<13} {len(runs):>5}" + "".join(f" {minutes(corners.get(corner, [])):>8}" for corner in CORNERS)
                          + f" {'-' if longest is None else f'{longest:.1f}':>12} {'none' if ceiling is None else ceiling:>8}{over}")
     over = "  over the ceiling" if total / 60 > TOTAL_CEILING_MIN else ""
     lines.append(f"total {total / 60:.1f} CPU-minutes of one-thread runs in {count} runs, against {TOTAL_CEILING_MIN}{over}")

@@ -25,9 +25,14 @@ def parse_codes(text):
     return codes
 
 
-def level(port, codes, calibration=False):
+def select_ports_of(free):
+    """Select ports of the comparators whose lines the bench drives itself."""
+    return [port for port in ports() if port.startswith("SEL") and int(port.split("_")[1]) in free]
+
+
+def level(port, codes, calibration=False, free=()):
     """The rail that a select, calibration or complement port is tied to."""
-    if port in SIGNALS or calibration and port in CALIBRATION:
+    if port in SIGNALS or calibration and port in CALIBRATION or port in select_ports_of(free):
         return port
     if port in ("VDD", "CALSELB") or port.startswith("CALSELB"):
         return HIGH
@@ -38,10 +43,13 @@ def level(port, codes, calibration=False):
     return HIGH if chosen != side.endswith("B") else LOW
 
 
-def preset(name, codes, calibration=False):
-    words = [".subckt", name, *OUTER, *CALIBRATION * calibration]
-    body = ["XANA", *(level(port, codes, calibration) for port in ports()), "gazflash_analog"]
+def preset(name, codes, calibration=False, free=()):
+    free_ports = select_ports_of(free)
+    words = [".subckt", name, *OUTER, *CALIBRATION * calibration, *free_ports]
+    body = ["XANA", *(level(port, codes, calibration, free) for port in ports()), "gazflash_analog"]
     tied = "select inputs tied to the rails" if calibration else "select and calibration inputs tied to the rails"
+    if free:
+        tied = f"select inputs of comparators {','.join(map(str, free))} brought out, the others tied to the rails"
     lines = [f"* {name}", f"* Written by tools/trim_preset.py; {tied}.",
              f"* trim codes {','.join(map(str, codes))}"]
     for group in (words, body):
@@ -61,8 +69,12 @@ def main():
     parser.add_argument("--name", default="gazflash_preset")
     parser.add_argument("--codes", default="0", help="one code for all comparators, or fifteen separated by commas")
     parser.add_argument("--calibration", action="store_true", help="bring the calibration inputs out as ports")
+    parser.add_argument("--free", default="", help="comparators whose select inputs become ports, separated by commas")
     args = parser.parse_args()
-    args.output.write_text(preset(args.name, parse_codes(args.codes), args.calibration))
+    free = tuple(int(word) for word in args.free.split(",") if word)
+    if any(k not in range(1, COMPARATORS + 1) for k in free):
+        parser.error(f"--free takes comparators 1 to {COMPARATORS}, got {args.free!r}")
+    args.output.write_text(preset(args.name, parse_codes(args.codes), args.calibration, free))
     print(f"trim_preset: wrote {args.output} with codes {args.codes}")
 
 

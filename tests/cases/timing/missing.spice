@@ -1,0 +1,2 @@
+* calibration timing without the tracking cycles
+.param n_settle=10

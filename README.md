@@ -108,9 +108,11 @@ Both targets first run `make setup` and `make layout`, because the converter's b
 
 `make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-memory CORNER=ff`. `make layout` draws the core and `make picture` its PNG. The benches comparator_offset and comparator_decision characterise one comparator among fourteen others for sizing. Their hold nodes are charged through a plain nfet whose gate pulse from the bench stands in for the bootstrap switch, so no row reads them and CI does not run them. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
 
-Each configuration plants one fault in a copy of the project, from a patch in tests/faults, and `signoff run` must see it fail a check. In signoff/gazflash.toml the FIRE buffer's pfet in clock_gen is 1.5 um long, which must fail decision_time at ss. In signoff/core.toml every selector input of the drawn core lands on the next tap, which LVS must catch.
+`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI.
 
-CI (`.ci/run`) installs the system tools that it lacks (make, ngspice, Magic, netgen, KLayout, patch), runs `make setup`, prints `signoff/pending` and runs `make test`.
+Each fault is planted in a copy of the project, from a patch in tests/faults, and `signoff run` must see it fail a check. In signoff/gazflash.toml the FIRE buffer's pfet in clock_gen is 1.5 um long, which must fail decision_time at ss. The comparator's input quad drawn at 0.15 um instead of 0.75 um must fail model_offset_sigma, the offset spread that the model draws from. The calibration logic taking 5 zeros of 10 as a flip must fail the logic bench. In signoff/core.toml every selector input of the drawn core lands on the next tap, which LVS must catch.
+
+CI (`.ci/run`) installs the system tools that it lacks (make, ngspice, Magic, netgen, KLayout, patch, Icarus Verilog), checks that Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` are there (they come with the machine image), runs `make setup`, prints `signoff/pending` and runs `make test`.
 
 ## Files
 
@@ -119,10 +121,13 @@ CI (`.ci/run`) installs the system tools that it lacks (make, ngspice, Magic, ne
 | cells/ | one SPICE subcircuit a block, the core, and the generated top `gazflash_analog.spice` |
 | benches/ | ngspice testbenches, the calibration timing and the generated trim presets |
 | layout/ | the core's device script, layout script and picture script |
-| gazflash/ | measurement code in Python (waveform reading, thermometer decoding, ramp figures, linearity) |
-| tools/ | device tables, sizing scripts, netlist generators, bench times and the progress follower |
+| rtl/ | the calibration logic in SystemVerilog and its generated timing header |
+| model/ | the real-number SystemVerilog model of the analog macro and its testbench with the calibration logic |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the calibration logic |
+| gazflash/ | measurement code in Python (waveform reading, thermometer decoding, ramp figures, linearity, the calibration term), the model bench's transistor characterisation and the model runs |
+| tools/ | device tables, sizing scripts, netlist and header generators, bench times, datasheet plots and the progress follower |
 | tests/ | pytest cases with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | both signoff configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes, crossed corners and the layout picture |
+| doc/ | datasheet, design review table, design notes, crossed corners, plots and the layout picture |
 
 The IP has no feedback amplifier, so no stability row applies. The bootstrap switches are the only blocks that must start from empty capacitors, and the startup bench shows it.

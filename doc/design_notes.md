@@ -106,3 +106,43 @@ Fix: the bench runs one transient, with three cycles to settle and then one bise
 
 ## Bench searches longer than their figures need
 The memory, decision and cm searches started wider than their thresholds need, and the decision search was finer than its timed overdrive needs. A memory search of 16 mV and then 2 mV each way read 0.006 LSB at ss as before, in 1.4 minutes against 1.7, but on the extracted core comparator 15 sits 17.6 mV above its taps, outside that window, so the memory bench keeps 32 mV and 4 mV. The decision bench takes 8 steps (0.5 mV) and reads 1.3526 ns against 1.354 ns at ss, in 1.4 minutes against 1.7. The cm bench's code +1 windows are 4 mV each way, and every threshold at ss is unchanged, in 7.9 minutes against 8.2. Judging cm in one transient took 4.7 minutes, but it read 1.156 against 1.131 mV/mV because the kick settles, and it was not kept at first. The cm bench judged the second edge after an operating point, which is the slice bench's old error (previous entry), so it now runs one transient as the slice bench does: three cycles to settle, two more after each change of code, and one bisection step a clock cycle. Side by side at ss with the present core (scratch runs, four at once), the old search read 1.072 mV/mV and code steps of 0.262, 0.261 and 0.248 LSB at comparators 1, 8 and 15 in 9.2 minutes, and the new one 1.122 mV/mV and 0.244, 0.269 and 0.254 LSB in 6.0 minutes. A 30 ps step in the track bench read 0.014475 against 0.013448 LSB, and a 25 ps step read 0.06724 LSB, so track keeps 20 ps.
+
+## Calibration path bench timed as logic on the rising edge
+The calpath bench moved CAL_TRACK 0.3 ns after a rising edge, as registered logic on the rising edge would. The calibration logic launches every control from the falling edge (design review R5-3), and its routed netlist puts CAL_TRACK and CAL_FIRE up to 2.2 and 2.3 ns after that edge at the slow corner. In use the replica pair therefore starts tracking half a cycle plus that delay after a firing, and the ladder has 3.5 cycles less 2.3 ns to recover before the next firing, against 4 cycles less 0.3 ns in the bench. With the old timing, a direct search through the calibration path (next entries) disagreed with the calibration term that the bench's figures predict at comparator 15 at tt.
+Fix: the calpath bench and the direct search launch CAL_TRACK, CAL_FIRE and CAL_EN 2.3 ns after the falling edge, and the direct search moves the select lines 3.2 ns after it, the slow corner's largest delays of the routed logic. Every row of the calpath bench was rerun in scratch runs of the working tree (signoff sim, all corners): calpath_difference reads up to 0.054 LSB (ss, comparator 1) against 0.084 LSB (ff, comparator 15) before, calpath_difference_hot_low 0.013 LSB against 0.070 LSB, so that row is met, and calpath_common_mode up to 7.6 mV (ff, comparator 1) against 6.5 mV.
+
+## First decision after the operating point
+The first direct search at ss read a 0 from comparator 15 at code -5, its first firing after the operating point, although its conversion threshold at -5 lay 34 mV below the input. The first firing starts from a hold node and references that no earlier firing has kicked, so its decision is not the one that calibration makes in use, where the comparators have fired every ten cycles since the search began.
+Fix: the direct search fires once in a slot that is not judged before its first judged code, as the calpath bench does. Comparator 15 at ss then flipped at code 0.
+
+## Comparator noise over its line (open)
+The model_noise bench puts the per-decision noise at 0.888 mV at tt (0.826 mV from the comparator over its 249 ps integration window, 0.325 mV sampled on CH and CR), which spreads the first flip's trip point under the majority of 10 by 0.0110 LSB, against the plan's 0.01 LSB line for that term. It reads 0.009 LSB at ss. The input quad's devices at L = 0.75 um have little gm for their current, and two other choices of window and frequency range in the .noise estimate did not bring it under the line.
+Fix: not made. A wider input quad would lower the noise, but decision_time has 13 ps of margin at ss on the extraction (design review R5-6), so the comparator is left as it is. The own row model_noise_term stands in the pending list with its figure. The model carries the measured noise, and its DNL and SNDR rows include it.
+
+## Track term blind to a sampling-switch fault
+The first planted fault aimed at a model figure made the bootstrap switch's sampling device 1.2 um wide instead of 12 um, against a row on the model's track term at tt. In scratch runs of that bench the held amplitude of the 97 MHz tone fell from 0.247 to 0.142 V, but the track term read 0.0056 LSB against 0.0039 LSB, because the term is taken after a gain, offset and delay fit, which absorbs a slower but still linear switch. A boost capacitor 4 or 2.5 um wide instead of 10 um read 0.0039 and 0.0028 LSB, and 1 um wide left a gain of 0.15, which stops the fit.
+Fix: the model fault plants a slip that a model figure does see, the comparator's input quad drawn at 0.15 um instead of 0.75 um, against the offset spread that the model draws from (model_offset_sigma, 11.8 and 17.0 mV at tt with the slip against 3.8 and 5.8 mV without it, limit 8 mV). The sampling path's gain loss at 97 MHz, which the replica path does not see and calibration therefore does not remove, is still not a term of the model. It stands in the pending list as model_track_gain.
+
+## Calibration term against a direct search (open)
+The model places each calibrated threshold at tap + u + (e_cal - e_conv) - s_k dcm, superposing the calpath bench's signed figures on the cm bench's common-mode sensitivity (design review R5-1). `make direct-search` checks that term on transistors without superposition. In the whole converter without mismatch it steps the comparator's code from -5 through the calibration path itself, one decision a code in the logic's 10-cycle slots with its edges at the slow corner's delays, keeps the first code that decides 0, and then finds the conversion thresholds through the 50 ohm path at that code and the code below it. The prediction applies the first-flip rule to those two thresholds with the term from the calpath bench (scratch runs of the working tree with the same edges) and the cm bench (clean-clone CI run of commit 4aa21f8).
+
+| Corner, comparator | Conversion threshold at -1 and 0, less the code 0 taps | Term predicted | Term allowed by the direct search | Code kept, direct | Code predicted |
+|---|---|---|---|---|---|
+| tt, 1 | -10.41 and -3.01 mV | -4.60 mV | -10.41 to -3.01 mV | 0 | 0 |
+| tt, 15 | -4.71 and +3.01 mV | +3.31 mV | -4.71 to +3.01 mV | 0 | +1 |
+| ss, 15 | -2.83 and +4.88 mV | +2.96 mV | -2.83 to +4.88 mV | 0 | 0 |
+
+At comparator 15 at tt the superposed term is at least 0.30 mV too large, so the predicted first flip lies one code above the direct search's. Before the calpath bench took its edges from the logic as built (entry above), the term was 3.94 mV there and the miss 0.93 mV, and comparator 1 was then predicted right with the old edges and missed by 0.32 mV with edges 0.9 ns after the falling edge. Every miss lies below about 1 mV, the accuracy that superposing two benches' figures gives, but a prediction can still land a code away where the trip point sits that close to a tap.
+Fix: not made. A direct measurement of the term needs a continuous input through the calibration path, for example a bisection of the ladder span with the code fixed, at ten cycles a step. The agreement row uses the term only to choose the code at which the model and the slice are compared, and the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8. The calibrated offset and gain error in the datasheet do depend on it. The key calibration_term stands in the pending list.
+
+## Select lines held to a half cycle in the flow
+The first flow run of the calibration logic missed setup by 0.962 ns at the slow corner (ss, -40 C, 1.76 V, with a 5% derate). The constraints held every output to the rising edge that follows its falling-edge launch, and the select lines leave the code flops through the clock gate and its tree (about 1.2 ns), the flop (0.9 ns) and two decode gates. The analog macro reads CAL_EN and CAL_FIRE while CLK is high, so those two, CAL_TRACK, BUSY and CAL_ERR keep the half-cycle requirement. A comparator's selectors and reference samplers get at least five tracking cycles after its code changes before it fires again, and CALSEL changes only as a new comparator starts its 64 cycles of tracking.
+Fix: the constraints give the select lines and CALSEL one whole cycle more, up to the second rising edge. The flow then reads 0.061 ns of setup slack and 0.108 ns of hold slack with no violation (scratch run on 4 cores), and the slow corner puts CAL_FIRE 2.28 ns and the select lines up to 3.46 ns after the falling edge.
+
+## Idle power of the calibration logic (open)
+With BUSY low the flow's routed logic draws 0.218 mW at the typical corner (activity from a gate-level simulation of the routed netlist into idle), against the plan's 0.05 mW goal. The gated tree draws nothing. The clock tree builder put three 16x buffers on the free-running branch that clocks the synchronisers and BUSY (about 146 uW), and five flops run free (about 8 uW each).
+Fix: not made. Clocking the reset synchroniser from the gated tree, which reset opens, and keeping the tree builder off the free-running branch have not been tried. The goal stands in the pending list, and the datasheet adds the figure to the converter's power.
+
+## Codes read as BUSY falls
+A test of the model that compares the kept codes with the first-flip rule failed at comparator 15 once the calibration logic took its final form: the model read +1 where the equations keep 0. The logic steps a code before its last decision is read and takes it back on a flip, and for the last comparator that happens at the very edge where BUSY falls, so the testbench read the code a delta before it settled. In the circuit the select lines settle up to 3.5 ns after that edge, and the first conversion after it samples with the sampling switches barely tracking.
+Fix: the model's testbench reads the codes, and the datasheet declares D valid, from the second rising edge after BUSY falls. The logic bench counts BUSY as the plan does, 17,526 cycles at most.
