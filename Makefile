@@ -7,7 +7,7 @@ BENCHES := ramp startup stress track slice decision memory cm calpath model mode
 	direct_search comparator_offset comparator_decision
 
 .PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) logic flow model plots \
-	direct-search pytest signoff test times clean
+	model-ranges direct-search pytest signoff test times clean
 
 all: netlists
 
@@ -111,6 +111,12 @@ SPEC := build/signoff/$(basename $(notdir $(CONFIG)))/spec
 plots:
 	$(PYTHON) tools/datasheet_plots.py --ramp-small $(SPEC)/ramp/tt_range_0 --ramp-large $(SPEC)/ramp/tt_range_1 \
 		--model $(SPEC)/model/ss_sample_1 --out doc
+
+# offset and gain of the calibrated transfer in both ranges, from the model inputs of the last signoff run
+model-ranges:
+	for corner in tt ss ff; do \
+		$(PYTHON) -m gazflash.model $(SPEC)/model/$${corner}_sample_1/params.json build/ranges/$$corner --ranges || exit 1; \
+	done
 
 # first-flip search through the calibration path on transistors, outside CI
 direct-search: setup netlists layout

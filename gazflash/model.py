@@ -438,10 +438,44 @@ def run(params, directory, draws=DRAWS):
     return figures
 
 
+def transfer(params, directory, large_range, draws=DRAWS):
+    """Offset in LSB and gain error in % of the calibrated transfer in one range, mean over the draws."""
+    params = check_params(params)
+    folder = Path(directory).resolve() / ("model_large" if large_range else "model_small")
+    offsets, seeds = draw_offsets(params, draws)
+    found = simulate_offsets(params, folder, offsets, float(params["noise"]["decision_mv"]), seeds, [0] * draws,
+                             large_range)
+    lsb = LSB_SMALL_MV * (2 if large_range else 1)
+    inputs = ramp_inputs_mv(large_range)
+    figures = []
+    for draw in range(draws):
+        try:
+            thresholds, _ = linearity.ramp_thresholds(inputs, found["ramp"][draw])
+            figures.append(linearity.offset_and_gain(thresholds, lsb))
+        except linearity.LinearityError as error:
+            raise ModelError(f"draw {draw}: {error}") from None
+    offset, gain = np.mean(figures, axis=0)
+    name = "large" if large_range else "small"
+    print(f"{name}_offset_lsb = {offset:.6g}", flush=True)
+    print(f"{name}_gain_error_pct = {gain:.6g}", flush=True)
+    return offset, gain
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
+
+    # offset and gain of the calibrated transfer in both ranges, for the datasheet
+    if len(arguments) == 3 and arguments[2] == "--ranges":
+        try:
+            params = read_params(arguments[0])
+            for large_range in (False, True):
+                transfer(params, arguments[1], large_range)
+        except (ModelError, OSError) as error:
+            print(f"model: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) != 2:
-        print("usage: python3 -m gazflash.model PARAMS.json FOLDER", file=sys.stderr)
+        print("usage: python3 -m gazflash.model PARAMS.json FOLDER [--ranges]", file=sys.stderr)
         return 2
     try:
         run(read_params(arguments[0]), arguments[1])

@@ -217,3 +217,20 @@ def test_model_refuses_a_broken_parameter_file(tmp_path):
     (tmp_path / "draws.txt").write_text(model.draws_text(np.zeros((1, 15)), 0.0, [1], [0]))
     with pytest.raises(ModelError, match="did not finish"):
         model.simulate(tmp_path, program, 1)
+
+
+def test_transfer_in_both_ranges_uses_each_range_lsb(tmp_path, capsys):
+    print("offset and gain of the calibrated transfer, two draws in each range")
+    params = case("params_tt.json")
+    small = model.transfer(params, tmp_path, False, draws=2)
+    large = model.transfer(params, tmp_path, True, draws=2)
+    printed = capsys.readouterr().out
+    assert "small_offset_lsb = " in printed and "large_gain_error_pct = " in printed
+
+    # the same ramp thresholds read against a 62.5 mV LSB
+    for name, result, scale in (("model_small", small, 1), ("model_large", large, 2)):
+        words = model.read_words(tmp_path / name / "ramp.txt", 2, model.RAMP_SAMPLES)
+        figures = [linearity.offset_and_gain(linearity.ramp_thresholds(model.ramp_inputs_mv(scale == 2), row)[0],
+                                             scale * model.LSB_SMALL_MV) for row in words]
+        assert np.allclose(result, np.mean(figures, axis=0))
+        assert abs(result[0]) < 0.5 and abs(result[1]) < 10
