@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gazflash.toml
 CORNER ?= tt
-BENCHES := ramp startup stress track slice decision memory cm calpath model model_noise model_track selorder \
+BENCHES := ramp startup stress track slice decision memory cm calpath model model_noise model_offset selorder \
 	direct_search comparator_offset comparator_decision
 
 .PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) logic flow model plots \

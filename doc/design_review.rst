@@ -47,7 +47,7 @@ again (R5-1 to R5-7). The status column says what CI runs today.
      - About 90 flip-flops clocked while idle and registered one-hot select lines draw several times the logic's power line.
      - serious
      - The logic gates its own clock while idle and decodes binary codes with gates.
-     - flow bench idle_power_mw and a goal of 0.05 mW on it (runs in CI; 0.219 mW, unmet and pending, because the tree builder put 16x buffers on the free-running clock)
+     - flow bench idle_power_mw and own row flow_idle_power at 0.05 mW (runs in CI; 0.218 mW, unmet and pending, because the clock tree builder put 16x buffers on the free-running clock)
    * - DR-07
      - The agreement row compared the slice's best-code residual with the model's first-flip residual.
      - serious

@@ -30,9 +30,9 @@ def select_ports_of(free):
     return [port for port in ports() if port.startswith("SEL") and int(port.split("_")[1]) in free]
 
 
-def level(port, codes, calibration=False, free=()):
+def level(port, codes, calibration=False, free_ports=frozenset()):
     """The rail that a select, calibration or complement port is tied to."""
-    if port in SIGNALS or calibration and port in CALIBRATION or port in select_ports_of(free):
+    if port in SIGNALS or calibration and port in CALIBRATION or port in free_ports:
         return port
     if port in ("VDD", "CALSELB") or port.startswith("CALSELB"):
         return HIGH
@@ -46,7 +46,7 @@ def level(port, codes, calibration=False, free=()):
 def preset(name, codes, calibration=False, free=()):
     free_ports = select_ports_of(free)
     words = [".subckt", name, *OUTER, *CALIBRATION * calibration, *free_ports]
-    body = ["XANA", *(level(port, codes, calibration, free) for port in ports()), "gazflash_analog"]
+    body = ["XANA", *(level(port, codes, calibration, set(free_ports)) for port in ports()), "gazflash_analog"]
     tied = "select inputs tied to the rails" if calibration else "select and calibration inputs tied to the rails"
     if free:
         tied = f"select inputs of comparators {','.join(map(str, free))} brought out, the others tied to the rails"

@@ -4,6 +4,8 @@ gazflash is a 4-bit, 200 MS/s differential flash ADC for the baseband of a wideb
 
 The reference taps reach each comparator as a scaled copy of the held input. Each tap pair is sampled onto its own capacitor CR (59 fF drawn, which with the 25 fF of its wiring makes about CH/15) by an nfet switch S whose gate is one boosted line, PHI_S, so the reference pair sees the same common-mode step and the same kickback division as the hold node when the comparators fire.
 
+The calibration search is synthesisable SystemVerilog (rtl/gazflash_cal.sv, for sky130_fd_sc_hd), taken through the kit's stock OpenROAD flow. It runs at reset and after every change of RANGE, steps one comparator's code at a time from -5 and keeps the first code at which at least 6 of 10 decisions are 0. A real-number SystemVerilog model of the analog macro (model/gazflash_analog_model.sv), with that logic in the loop in Icarus, gives the linearity after calibration over 200 mismatch draws. The model takes every parameter from transistor simulations that its bench runs at the same corner and seed, and doc/datasheet.md gives the figures that a user of the IP needs.
+
 ## Block diagram
 
 ```
@@ -29,7 +31,7 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 A calibration decision takes N_SETTLE = 10 clock cycles, of which the replica pair tracks during the first 6. Both numbers are defined once, in benches/calibration_timing.spice.
 ## Results
 
-Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 4aa21f8, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. Rows marked pending stand in `signoff/pending` with their reasons.
+Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 7376b52, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml, with all four planted faults caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The model's rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -38,45 +40,59 @@ Every figure below comes from the run of `.ci/run` (which runs `make test`) on a
 | bootstrap_startup | at most 4 cycles | 2 cycles | every corner | schematic | met |
 | offset_sigma | at most 8 mV | 4.46 mV | ff, 20 seeds (4.41 to 4.46 over the corners) | extracted core | met |
 | offset_sigma_stretch | at most 5 mV | 4.46 mV | ff, 20 seeds | extracted core | stretch, met |
-| trim_residual | at most 0.3 LSB | 0.122 LSB | tt and ss (60 seeds) | extracted core | met |
+| trim_residual | at most 0.3 LSB | 0.122 LSB | tt, 60 seeds over the corners | extracted core | met |
 | decision_time | at most 2.0 ns | 1.987 ns | ss, from the CLK pin | extracted core | met |
 | core_decision_time | at most 2.0 ns | 1.985 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
-| model_dnl, model_inl, model_sndr, model_agreement | see the specification | not measured | | model not built | pending |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | logic not built | pending |
+| model_dnl | at most 0.3 LSB | 0.265 LSB | ff, seed 2 (0.249 to 0.265 over the corners and seeds) | model | met |
+| model_inl | at most 0.4 LSB | 0.264 LSB | ff, seed 1 (0.237 to 0.264) | model | met |
+| model_sndr | at least 23.5 dB | 25.44 dB | tt, seed 2 (25.44 to 25.54) | model | met |
+| model_sndr_stretch | at least 24.5 dB | 25.44 dB | tt, seed 2 | model | stretch, met |
+| model_agreement | at most 0.1 LSB | 0.050 LSB | ff, seed 1 (0.000 to 0.050) | model against extracted core | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL with the model | met |
+| flow_violations | 0 | 0 | routed | OpenROAD flow, sky130_fd_sc_hd | met |
+| flow_setup_slack, flow_hold_slack | at least 0 | +0.061 and +0.108 ns | slow and fast corners, 5% derate | OpenROAD flow | met |
 | threshold_error (own) | at most 0.25 LSB | 0.25 LSB | ff, large range (0.0625 to 0.25) | schematic with extracted core | met |
 | memory (own) | at most 0.03 LSB | 0.006 LSB | tt, ss and ff | extracted core | met |
 | stress_device_voltage (own) | at most 1.95 V | 1.938 V | ff | schematic | met |
 | stress_device_voltage_cold (own) | at most 1.95 V | 1.946 V | ff, -40 C | schematic | met |
 | track_error (own) | at most 0.05 LSB | 0.0136 LSB | ss (0.0084 to 0.0136) | schematic | met |
-| cm_sensitivity (own) | at most 0.05 mV/mV | 1.12 mV/mV | ss (0.68 to 1.12) | schematic | pending |
-| calpath_difference (own) | at most 0.05 LSB | 0.084 LSB | ff, comparator 15 (0.002 to 0.084) | schematic with extracted core | pending |
-| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.070 LSB | ff, 85 C, 1.71 V, comparator 15 (0.013 at comparator 1) | schematic with extracted core | pending |
-| calpath_common_mode (own) | at most 1.3 mV | 6.51 mV | tt, comparator 1 (0.24 to 6.51) | schematic with extracted core | pending |
+| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.013 LSB | ff, 85 C, 1.71 V, comparator 15 | schematic with extracted core | met |
+| model_offset_sigma (own) | at most 8 mV | 5.75 mV | tt, seed 1 (3.75 and 5.75) | schematic, ten comparator instances | met |
+| rtl_code_span, rtl_code_order (own) | 9 to 11 steps, 0 | 9.84 steps, 0 | tt, select lines from the RTL | schematic with extracted core | met |
+| cm_sensitivity (own) | at most 0.05 mV/mV | 1.12 mV/mV | ss (0.68 to 1.12) | schematic with extracted core | pending |
+| calpath_difference (own) | at most 0.05 LSB | 0.054 LSB | ss, comparator 1 (0.00006 to 0.054) | schematic with extracted core | pending |
+| calpath_common_mode (own) | at most 1.3 mV | 7.64 mV | ff, comparator 1 (2.12 to 7.64) | schematic with extracted core | pending |
+| model_noise_term (own) | at most 0.01 LSB | 0.0110 LSB | tt | schematic, .noise estimate | pending |
+| flow_idle_power (own) | at most 0.05 mW | 0.218 mW | typical library | routed logic, gate-level activity | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, its extraction matches its schematic in netgen, and both planted faults were caught.
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at +0.07 to +0.11 LSB and its gain error at +1.4 to +2.1% in the small range over the corners, and at +0.11 to +0.13 LSB and +0.05 to +0.31% in the large range (`make model-ranges` on the model inputs of the clean-clone CI run of commit 264ad04, seed 1, whose model figures equal this run's). Those two figures rest on the calibration term, which a direct search through the calibration path on transistors confirmed to the code at comparator 1 at tt and comparator 15 at ss, and found at least 0.3 mV too large at comparator 15 at tt (design notes, calibration term against a direct search).
 
-At the nominal code the slice bench puts comparator 15 +3.9 to +7.9 mV and comparator 14 +6.3 to +9.9 mV from their taps on average over the corners, and the largest of the 60 seeds (19.6 mV, comparator 14 at ss) leaves 19.5 mV of the trim's 39.1 mV reach. Before the reference spines were shielded by both hold nets and CR was drawn for its wiring, the same rows read 7.15 to 7.22 mV of offset sigma, 0.44 to 0.69 LSB of threshold error and 0.018 to 0.214 LSB of memory (clean-clone CI run of commit 172ec4f); the design notes give the cause and the attempts.
-
-The doc/crossed_corners.md table gives each block's shortest bench at seven crossings of process, supply, temperature and passives, run outside CI on the schematic. Only the calibration path at ff, 85 C and 1.71 V failed there, and it is kept as an own row.
+An earlier clean-clone run, of commit 264ad04, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
 
 ### Run time
 
-Each bench was timed in the same clean-clone run, one ngspice thread a run, with `tools/bench_times.py`. Every figure is the wall time of one run on the 8-core machine, which ran 8 runs at once.
+Each bench was timed in the same clean-clone run, one ngspice thread a run, with `tools/bench_times.py`. Every figure is the wall time of one run on the 8-core machine, which ran 8 runs at once. The flow's run used every core of the machine beside the other runs.
 
 | Bench | Runs | Longest run | Plan's ceiling |
 |---|---|---|---|
-| ramp | 6 | 50.7 min | 20 min |
+| ramp | 6 | 42.8 min | 20 min |
+| flow | 1 | 17.0 min | 15 min |
+| model | 6 | 11.2 min | 12 min |
 | cm | 3 | 6.7 min | 2 min |
-| memory | 3 | 3.0 min | 2 min |
-| track | 3 | 2.9 min | 2 min |
-| slice | 60 | 1.9 min | 1.2 min |
-| calpath | 8 | 1.9 min | 2 min |
-| decision | 1 | 1.9 min | 2 min |
-| startup | 3 | 1.9 min | 2 min |
-| stress | 2 | 1.7 min | 2 min |
-| decision on the extracted core | 1 | 1.7 min | 2 min |
+| memory | 3 | 2.5 min | 2 min |
+| selorder | 1 | 2.3 min | 2 min |
+| track | 3 | 2.2 min | 2 min |
+| decision on the extracted core | 1 | 2.1 min | 2 min |
+| model_offset | 2 | 1.9 min | 2 min |
+| slice | 60 | 1.8 min | 1.2 min |
+| startup | 3 | 1.8 min | 2 min |
+| stress | 2 | 1.8 min | 2 min |
+| calpath | 8 | 1.6 min | 2 min |
+| decision | 1 | 1.6 min | 2 min |
+| logic | 1 | 0.4 min | 2 min |
+| model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 450 CPU-minutes in all, against the plan's 300, and the bench runs 61 minutes of wall time, against the aim of 30. The whole `.ci/run` took about 64 minutes. The same benches took 412 CPU-minutes and 46.2 minutes a ramp run in the clean-clone run of commit 172ec4f on the same machine. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling. A model run spends about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 
@@ -108,7 +124,7 @@ Both targets first run `make setup` and `make layout`, because the converter's b
 
 `make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-memory CORNER=ff`. `make layout` draws the core and `make picture` its PNG. The benches comparator_offset and comparator_decision characterise one comparator among fourteen others for sizing. Their hold nodes are charged through a plain nfet whose gate pulse from the bench stands in for the bootstrap switch, so no row reads them and CI does not run them. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
 
-`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI.
+`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`, and `make model-ranges` runs the model in both ranges on that run's model inputs for the calibrated offset and gain error. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI.
 
 Each fault is planted in a copy of the project, from a patch in tests/faults, and `signoff run` must see it fail a check. In signoff/gazflash.toml the FIRE buffer's pfet in clock_gen is 1.5 um long, which must fail decision_time at ss. The comparator's input quad drawn at 0.15 um instead of 0.75 um must fail model_offset_sigma, the offset spread that the model draws from. The calibration logic taking 5 zeros of 10 as a flip must fail the logic bench. In signoff/core.toml every selector input of the drawn core lands on the next tap, which LVS must catch.
 

@@ -109,7 +109,7 @@ The memory, decision and cm searches started wider than their thresholds need, a
 
 ## Calibration path bench timed as logic on the rising edge
 The calpath bench moved CAL_TRACK 0.3 ns after a rising edge, as registered logic on the rising edge would. The calibration logic launches every control from the falling edge (design review R5-3), and its routed netlist puts CAL_TRACK and CAL_FIRE up to 2.2 and 2.3 ns after that edge at the slow corner. In use the replica pair therefore starts tracking half a cycle plus that delay after a firing, and the ladder has 3.5 cycles less 2.3 ns to recover before the next firing, against 4 cycles less 0.3 ns in the bench. With the old timing, a direct search through the calibration path (next entries) disagreed with the calibration term that the bench's figures predict at comparator 15 at tt.
-Fix: the calpath bench and the direct search launch CAL_TRACK, CAL_FIRE and CAL_EN 2.3 ns after the falling edge, and the direct search moves the select lines 3.2 ns after it, the slow corner's largest delays of the routed logic. Every row of the calpath bench was rerun in scratch runs of the working tree (signoff sim, all corners): calpath_difference reads up to 0.054 LSB (ss, comparator 1) against 0.084 LSB (ff, comparator 15) before, calpath_difference_hot_low 0.013 LSB against 0.070 LSB, so that row is met, and calpath_common_mode up to 7.6 mV (ff, comparator 1) against 6.5 mV.
+Fix: the calpath bench and the direct search launch CAL_TRACK, CAL_FIRE and CAL_EN 2.3 ns after the falling edge, and the direct search moves the select lines 3.2 ns after it, the slow corner's largest delays of the routed logic. Every row of the calpath bench was rerun (scratch runs of the working tree, and the same figures in the clean-clone CI run of commit 264ad04): calpath_difference reads up to 0.054 LSB (ss, comparator 1) against 0.084 LSB (ff, comparator 15) before, calpath_difference_hot_low 0.013 LSB against 0.070 LSB, so that row is met, and calpath_common_mode up to 7.6 mV (ff, comparator 1) against 6.5 mV.
 
 ## First decision after the operating point
 The first direct search at ss read a 0 from comparator 15 at code -5, its first firing after the operating point, although its conversion threshold at -5 lay 34 mV below the input. The first firing starts from a hold node and references that no earlier firing has kicked, so its decision is not the one that calibration makes in use, where the comparators have fired every ten cycles since the search began.
@@ -141,7 +141,7 @@ Fix: the constraints give the select lines and CALSEL one whole cycle more, up t
 
 ## Idle power of the calibration logic (open)
 With BUSY low the flow's routed logic draws 0.218 mW at the typical corner (activity from a gate-level simulation of the routed netlist into idle), against the plan's 0.05 mW goal. The gated tree draws nothing. The clock tree builder put three 16x buffers on the free-running branch that clocks the synchronisers and BUSY (about 146 uW), and five flops run free (about 8 uW each).
-Fix: not made. Clocking the reset synchroniser from the gated tree, which reset opens, and keeping the tree builder off the free-running branch have not been tried. The goal stands in the pending list, and the datasheet adds the figure to the converter's power.
+Fix: not made. Clocking the reset synchroniser from the gated tree, which reset opens, and keeping the tree builder off the free-running branch have not been tried. The bound was first a signoff goal on the flow bench's figure, which a goal cannot read (goals see the rows' figures only), so in the clean-clone CI run of commit 264ad04 that check could not run and stood open. It is now the own row flow_idle_power, which stands in the pending list, and the datasheet adds the figure to the converter's power.
 
 ## Codes read as BUSY falls
 A test of the model that compares the kept codes with the first-flip rule failed at comparator 15 once the calibration logic took its final form: the model read +1 where the equations keep 0. The logic steps a code before its last decision is read and takes it back on a flip, and for the last comparator that happens at the very edge where BUSY falls, so the testbench read the code a delta before it settled. In the circuit the select lines settle up to 3.5 ns after that edge, and the first conversion after it samples with the sampling switches barely tracking.
