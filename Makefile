@@ -4,10 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/gazflash.toml
 CORNER ?= tt
 BENCHES := ramp startup stress track slice decision memory cm calpath model model_noise model_offset selorder \
-	direct_search comparator_offset comparator_decision
+	direct_search calterm comparator_offset comparator_decision
 
 .PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) logic flow model plots \
-	model-ranges direct-search pytest signoff test times clean
+	model-ranges direct-search calterm pytest signoff test times clean
 
 all: netlists
 
@@ -122,6 +122,10 @@ model-ranges:
 direct-search: setup netlists layout
 	signoff sim $(CONFIG) direct_search --corner tt --at under_test=1,15 --out build/direct/tt
 	signoff sim $(CONFIG) direct_search --corner ss --at under_test=15 --out build/direct/ss
+
+# calibration term of comparators 1 and 15 from their decisions through both paths, outside CI
+calterm: setup netlists layout
+	signoff sim $(CONFIG) calterm --corner tt,ss,ff --at under_test=1,15 --out build/calterm
 
 # tests
 pytest: setup

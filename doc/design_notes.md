@@ -124,16 +124,32 @@ The first planted fault aimed at a model figure made the bootstrap switch's samp
 Fix: the model fault plants a slip that a model figure does see, the comparator's input quad drawn at 0.15 um instead of 0.75 um, against the offset spread that the model draws from (model_offset_sigma, 11.8 and 17.0 mV at tt with the slip against 3.8 and 5.8 mV without it, limit 8 mV). The sampling path's gain loss at 97 MHz, which the replica path does not see and calibration therefore does not remove, is still not a term of the model. It stands in the pending list as model_track_gain.
 
 ## Calibration term against a direct search (open)
-The model places each calibrated threshold at tap + u + (e_cal - e_conv) - s_k dcm, superposing the calpath bench's signed figures on the cm bench's common-mode sensitivity (design review R5-1). `make direct-search` checks that term on transistors without superposition. In the whole converter without mismatch it steps the comparator's code from -5 through the calibration path itself, one decision a code in the logic's 10-cycle slots with its edges at the slow corner's delays, keeps the first code that decides 0, and then finds the conversion thresholds through the 50 ohm path at that code and the code below it. The prediction applies the first-flip rule to those two thresholds with the term from the calpath bench (scratch runs of the working tree with the same edges) and the cm bench (clean-clone CI run of commit 4aa21f8).
+The model places each calibrated threshold at tap + u + (e_cal - e_conv) - s_k dcm, superposing the calpath bench's signed figures on the cm bench's common-mode sensitivity (design review R5-1). `make direct-search` checks that term on transistors without superposition. In the whole converter without mismatch it steps the comparator's code from -5 through the calibration path itself, one decision a code in the logic's 10-cycle slots with its edges at the slow corner's delays, keeps the first code that decides 0, and then finds the conversion thresholds through the 50 ohm path at that code and the code below it. The prediction applies the first-flip rule to those two thresholds with the superposed term (calpath figures from scratch runs of the working tree with the same edges, cm figures from the clean-clone CI run of commit 4aa21f8).
 
-| Corner, comparator | Conversion threshold at -1 and 0, less the code 0 taps | Term predicted | Term allowed by the direct search | Code kept, direct | Code predicted |
+| Corner, comparator | Conversion threshold at -1 and 0, less the code 0 taps | Superposed term | Term allowed by the direct search | Code kept, direct | Code predicted |
 |---|---|---|---|---|---|
 | tt, 1 | -10.41 and -3.01 mV | -4.60 mV | -10.41 to -3.01 mV | 0 | 0 |
 | tt, 15 | -4.71 and +3.01 mV | +3.31 mV | -4.71 to +3.01 mV | 0 | +1 |
 | ss, 15 | -2.83 and +4.88 mV | +2.96 mV | -2.83 to +4.88 mV | 0 | 0 |
 
-At comparator 15 at tt the superposed term is at least 0.30 mV too large, so the predicted first flip lies one code above the direct search's. Before the calpath bench took its edges from the logic as built (entry above), the term was 3.94 mV there and the miss 0.93 mV, and comparator 1 was then predicted right with the old edges and missed by 0.32 mV with edges 0.9 ns after the falling edge. Every miss lies below about 1 mV, the accuracy that superposing two benches' figures gives, but a prediction can still land a code away where the trip point sits that close to a tap.
-Fix: not made. A direct measurement of the term needs a continuous input through the calibration path, for example a bisection of the ladder span with the code fixed, at ten cycles a step. The agreement row uses the term only to choose the code at which the model and the slice are compared, and the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8. The calibrated offset and gain error in the datasheet do depend on it. The key calibration_term stands in the pending list.
+At comparator 15 at tt the superposed term is at least 0.30 mV too large, so its first flip lies one code above the direct search's.
+
+The term itself, measured: the calterm bench (`make calterm`, outside CI) finds, at code 0 in the whole converter without mismatch, the trip point that the calibration search sees and the conversion threshold, both from decisions. Two 10 fF bench capacitors step the hold nodes while the replica pair is open, one step a slot in the logic's 10-cycle slots with the same edges, and the step is read from the held difference before the firing; five slots bisect the step that turns the comparator from 0 to 1. The conversion threshold is a bisection through the 50 ohm path. The term is the conversion threshold less the calibration trip point. The superposed terms in the next table are from the calpath and cm figures of the clean-clone CI run of commit 7376b52.
+
+| Corner, comparator | Conversion threshold less the taps | Calibration trip point less the taps (bracket) | Term from decisions | Superposed term | Difference |
+|---|---|---|---|---|---|
+| tt, 1 | -2.56 mV | +3.71 mV (0.94 mV) | -6.28 mV | -4.60 mV | -1.68 mV |
+| tt, 15 | +1.94 mV | +3.29 mV (0.60 mV) | -1.35 mV | +3.31 mV | -4.66 mV |
+| ss, 1 | -6.06 mV | +1.79 mV (0.66 mV) | -7.86 mV | -6.30 mV | -1.56 mV |
+| ss, 15 | +4.19 mV | +5.63 mV (0.89 mV) | -1.45 mV | +2.96 mV | -4.40 mV |
+| ff, 1 | +0.81 mV | above +7.65 mV, not bracketed within the 8 mV window | below -6.84 mV | -5.19 mV | below -1.65 mV |
+| ff, 15 | +0.94 mV | +0.32 mV (0.64 mV) | +0.62 mV | +3.88 mV | -3.26 mV |
+
+With the terms from decisions the first-flip rule keeps code 0 at all three points of the direct search: each lies inside the range that the direct search allows, and each calibration trip point at code 0 lies above its tap. The superposition misses by 1.6 to 4.7 mV, and not by a fraction of a millivolt. Its cause, as far as scratch runs of copies of the calpath and direct-search benches showed it: the comparator's trip point depends on what the hold nodes do during its integration window and on how long it has rested since its last firing, and neither is in the node voltages at the PHI_C rise that the calpath bench reads. Separate sensitivities to the held and the reference common mode (about -0.74 and +0.88 mV/mV at comparator 15 at tt, from threshold bisections with the input and the ladder moved) still left about +3.1 mV there; the held difference averaged over the first 0.2 or 0.3 ns of the firing fitted comparator 15 but not comparator 1; and firing twice in the last two cycles of a slot moved the trip point by 3.5 mV.
+
+The simulator settings limit these figures. The converter benches run at ngspice's default reltol of 1e-3 with device bypass. In scratch runs at tt, comparator 15's conversion threshold at code 0 read +2.50 to +3.01 mV over the taps for bisection windows of 5 to 40 mV at those settings, and +3.12 to +3.17 mV for all of them at reltol 1e-4 without bypass; at those tighter settings the calibration trip point read +2.88 mV (0.07 mV bracket) and the term +0.29 mV, against -1.35 mV in the table. Every figure of the table therefore carries about 1 mV of numerical scatter, which the direct search's codes survive, and the differences from the superposition are larger than that.
+
+Fix: not made in the model. The term from decisions costs five 10-cycle slots and a conversion bisection a comparator, about 6 minutes a comparator at tt and more at ss, and the model bench is already at 11.2 of its 12 minutes at ss, so CI's model still carries the superposed term. What that leaves: the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8; the agreement row uses the term only to choose the code at which the model and the slice are compared, and compares both at that code; but the calibrated offset and gain error do depend on it. Taking the differences above as linear in k, they move the small range's offset by -0.10 LSB at tt and ss and by -0.08 LSB or more at ff, and its gain error by -0.68% at tt and -0.65% at ss; at ff, where comparator 1 was not bracketed, the gain error moves by more than -0.37%, possibly upwards. The datasheet states these beside the model's figures. The large range was not measured. The key calibration_term stands in the pending list.
 
 ## Select lines held to a half cycle in the flow
 The first flow run of the calibration logic missed setup by 0.962 ns at the slow corner (ss, -40 C, 1.76 V, with a 5% derate). The constraints held every output to the rising edge that follows its falling-edge launch, and the select lines leave the code flops through the clock gate and its tree (about 1.2 ns), the flop (0.9 ns) and two decode gates. The analog macro reads CAL_EN and CAL_FIRE while CLK is high, so those two, CAL_TRACK, BUSY and CAL_ERR keep the half-cycle requirement. A comparator's selectors and reference samplers get at least five tracking cycles after its code changes before it fires again, and CALSEL changes only as a new comparator starts its 64 cycles of tracking.
