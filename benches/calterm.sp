@@ -7,6 +7,11 @@ gazflash calterm, calibration term of one comparator from its decisions through 
 .include preset_calibration.spice
 .include calibration_timing.spice
 
+* simulator tolerances
+* At the default reltol of 1e-3 with device bypass, a bisected threshold of the whole converter
+* moves by about 1 mV with the bisection's path; at 1e-4 without bypass it holds to 0.05 mV.
+.option reltol=1e-4 bypass=0
+
 * timing
 .param period=5n
 .param clock_delay=1n
@@ -26,8 +31,8 @@ gazflash calterm, calibration term of one comparator from its decisions through 
 .csparam lsb=0.03125
 .csparam supply={vdd}
 * calibration search: judged slots and the window of the held step in V
-.csparam slots=5
-.csparam cal_window=0.008
+.csparam slots=6
+.csparam cal_window=0.012
 * conversion search: window about the taps in V, warm-up cycles and steps
 .csparam conv_window=0.016
 .csparam warmup=3

@@ -161,7 +161,7 @@ again (R5-1 to R5-7). The status column says what CI runs today.
    * - R5-1
      - Calibration lands each threshold where its own path puts it. The replica path's common-mode difference, through the comparator's common-mode sensitivity, moves comparator 1's calibrated threshold by about 0.18 LSB at tt.
      - serious
-     - The model carries the term (e_cal - e_conv) - s_k dcm for each comparator from figures that its bench measures at its corner and seed, defined once in gazflash/calterm.py. A direct first-flip search through the calibration path on transistors checks the term, and the calterm bench measures the term itself from decisions through both paths; it lies 1.6 to 4.7 mV below the superposed term, which the model still carries (open, design notes).
+     - The model carries the term (e_cal - e_conv) - s_k dcm for each comparator from figures that its bench measures at its corner and seed, defined once in gazflash/calterm.py. A direct first-flip search through the calibration path on transistors checks the term, and the calterm bench measures the term itself from decisions through both paths; it lies 1.4 to 4.0 mV below the superposed term, which the model still carries (open, design notes).
      - model bench calibration term and tests/test_model.py for its sign (run in CI), make direct-search and make calterm (outside CI, recorded in the design notes)
    * - R5-2
      - The agreement figure jumped by a whole trim step when two quantising searches differed near a flip.

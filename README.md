@@ -65,9 +65,9 @@ Every figure below comes from the run of `.ci/run` (which runs `make test`) on a
 | model_noise_term (own) | at most 0.01 LSB | 0.0110 LSB | tt | schematic, .noise estimate | pending |
 | flow_idle_power (own) | at most 0.05 mW | 0.218 mW | typical library | routed logic, gate-level activity | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at +0.07 to +0.11 LSB and its gain error at +1.4 to +2.1% in the small range over the corners, and at +0.11 to +0.13 LSB and +0.05 to +0.31% in the large range (`make model-ranges` on the model inputs of the clean-clone CI run of commit 264ad04, seed 1, whose model figures equal this run's). Those two figures rest on the model's superposed calibration term. Measured from decisions in the whole converter (`make calterm`, schematic with extracted core, no mismatch, outside CI), the term lies 1.6 to 4.7 mV below the superposed one at comparators 1 and 15, which would move the small range's offset by about -0.10 LSB and its gain error by about -0.7% at tt and ss; with the measured terms the first-flip rule keeps the same codes as the direct search through the calibration path at all three of its points, where the superposed term misses one (design notes, calibration term against a direct search).
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at +0.07 to +0.11 LSB and its gain error at +1.4 to +2.1% in the small range over the corners, and at +0.11 to +0.13 LSB and +0.05 to +0.31% in the large range (`make model-ranges` on the model inputs of the clean-clone CI run of commit 264ad04, seed 1, whose model figures equal this run's). Those two figures rest on the model's superposed calibration term. Measured from decisions in the whole converter (`make calterm`, schematic with extracted core, no mismatch, outside CI), the term lies 1.4 to 4.0 mV below the superposed one at comparators 1 and 15, which moves the small range's offset by -0.06 to -0.09 LSB and its gain error by -0.27 to -0.48% over the corners; with the measured terms the first-flip rule keeps the same codes as the direct search through the calibration path at all three of its points, where the superposed term misses one (design notes, calibration term against a direct search).
 
-An earlier clean-clone run, of commit 264ad04, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
+An earlier clean-clone run, of commit 264ad04, and a later one, of commit 279f780, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
 
 ### Run time
 
@@ -92,7 +92,7 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 | logic | 1 | 0.4 min | 2 min |
 | model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling. A model run spends about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling, and in the run of commit 279f780 467 CPU-minutes, 62.8 minutes of bench wall time (64 for the whole `.ci/run`) and a model run up to 12.2 minutes. A model run spends about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 
@@ -124,7 +124,7 @@ Both targets first run `make setup` and `make layout`, because the converter's b
 
 `make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-memory CORNER=ff`. `make layout` draws the core and `make picture` its PNG. The benches comparator_offset and comparator_decision characterise one comparator among fourteen others for sizing. Their hold nodes are charged through a plain nfet whose gate pulse from the bench stands in for the bootstrap switch, so no row reads them and CI does not run them. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
 
-`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`, and `make model-ranges` runs the model in both ranges on that run's model inputs for the calibrated offset and gain error. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI. `make calterm` measures the calibration term of comparators 1 and 15 at tt, ss and ff from decisions, the trip point that the calibration search sees against the conversion threshold at code 0, in about six minutes a run at tt; it is not part of CI either.
+`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`, and `make model-ranges` runs the model in both ranges on that run's model inputs for the calibrated offset and gain error. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI. `make calterm` measures the calibration term of comparators 1 and 15 at tt, ss and ff from decisions, the trip point that the calibration search sees against the conversion threshold at code 0, in about 20 minutes a run with six runs at once, at reltol 1e-4; it is not part of CI either.
 
 Each fault is planted in a copy of the project, from a patch in tests/faults, and `signoff run` must see it fail a check. In signoff/gazflash.toml the FIRE buffer's pfet in clock_gen is 1.5 um long, which must fail decision_time at ss. The comparator's input quad drawn at 0.15 um instead of 0.75 um must fail model_offset_sigma, the offset spread that the model draws from. The calibration logic taking 5 zeros of 10 as a flip must fail the logic bench. In signoff/core.toml every selector input of the drawn core lands on the next tap, which LVS must catch.
 

@@ -99,7 +99,7 @@ Unless a row says otherwise, every figure comes from the clean-clone CI run of c
 | Per-decision noise | estimate from .noise and the sampled kT/C, every corner | 0.71 to 1.03 mV | |
 | Trim codes kept | 1200 draws of 15 comparators over the corners | no end code | |
 
-The offset and gain error after calibration come from the calibration term (the replica path's difference from conversion at the comparators' firing) and from the first flip, which leaves each threshold between 0 and one trim step above its tap. The model carries a superposed term, from the held and reference voltages at the firing and the comparator's common-mode sensitivity. Measured from decisions in the whole converter (`make calterm`, schematic with extracted core, no mismatch, at the simulator's default tolerances, which leave about 1 mV of scatter), the term at comparators 1 and 15 lies 1.56 to 1.68 mV and 4.40 to 4.66 mV below the superposed one at tt and ss, and by more than 1.65 mV and 3.26 mV at ff. Taken as linear across the comparators, that moves the small range's offset after calibration by -0.10 LSB at tt and ss and by -0.08 LSB or more at ff, and its gain error by -0.68% at tt and -0.65% at ss, so expect about -0.03 and +0.02 LSB at tt and ss and 0.00 LSB or less at ff, and +0.7 and +1.4% at tt and ss and +1.4% or more at ff, in the small range (model figures corrected by those shifts, an estimate to about 0.03 LSB and 0.3%). The large range was not measured that way.
+The offset and gain error after calibration come from the calibration term (the replica path's difference from conversion at the comparators' firing) and from the first flip, which leaves each threshold between 0 and one trim step above its tap. The model carries a superposed term, from the held and reference voltages at the firing and the comparator's common-mode sensitivity. Measured from decisions in the whole converter (`make calterm`, schematic with extracted core, no mismatch, reltol 1e-4), the term at comparators 1 and 15 lies 2.29 and 3.46 mV below the superposed one at tt, 1.87 and 3.96 mV at ss and 1.38 and 2.57 mV at ff. Taken as linear across the comparators, that moves the small range's offset after calibration by -0.092, -0.093 and -0.063 LSB and its gain error by -0.27, -0.48 and -0.27% at tt, ss and ff, so expect about -0.02, +0.02 and +0.02 LSB and +1.1, +1.6 and +1.5% in the small range (model figures corrected by those shifts, an estimate to about 0.02 LSB and 0.1%). The large range was not measured that way.
 
 ### Input common mode
 

@@ -134,22 +134,22 @@ The model places each calibrated threshold at tap + u + (e_cal - e_conv) - s_k d
 
 At comparator 15 at tt the superposed term is at least 0.30 mV too large, so its first flip lies one code above the direct search's.
 
-The term itself, measured: the calterm bench (`make calterm`, outside CI) finds, at code 0 in the whole converter without mismatch, the trip point that the calibration search sees and the conversion threshold, both from decisions. Two 10 fF bench capacitors step the hold nodes while the replica pair is open, one step a slot in the logic's 10-cycle slots with the same edges, and the step is read from the held difference before the firing; five slots bisect the step that turns the comparator from 0 to 1. The conversion threshold is a bisection through the 50 ohm path. The term is the conversion threshold less the calibration trip point. The superposed terms in the next table are from the calpath and cm figures of the clean-clone CI run of commit 7376b52.
+The term itself, measured: the calterm bench (`make calterm`, outside CI) finds, at code 0 in the whole converter without mismatch, the trip point that the calibration search sees and the conversion threshold, both from decisions. Two 10 fF bench capacitors step the hold nodes while the replica pair is open, one step a slot in the logic's 10-cycle slots with the same edges, and the step is read from the held difference before the firing; six slots bisect the step that turns the comparator from 0 to 1 within a 12 mV window. The conversion threshold is a bisection through the 50 ohm path to 0.125 mV. The term is the conversion threshold less the calibration trip point. The bench runs at reltol 1e-4 without device bypass (next paragraph but one). The superposed terms are from the calpath and cm figures of the clean-clone CI run of commit 7376b52.
 
 | Corner, comparator | Conversion threshold less the taps | Calibration trip point less the taps (bracket) | Term from decisions | Superposed term | Difference |
 |---|---|---|---|---|---|
-| tt, 1 | -2.56 mV | +3.71 mV (0.94 mV) | -6.28 mV | -4.60 mV | -1.68 mV |
-| tt, 15 | +1.94 mV | +3.29 mV (0.60 mV) | -1.35 mV | +3.31 mV | -4.66 mV |
-| ss, 1 | -6.06 mV | +1.79 mV (0.66 mV) | -7.86 mV | -6.30 mV | -1.56 mV |
-| ss, 15 | +4.19 mV | +5.63 mV (0.89 mV) | -1.45 mV | +2.96 mV | -4.40 mV |
-| ff, 1 | +0.81 mV | above +7.65 mV, not bracketed within the 8 mV window | below -6.84 mV | -5.19 mV | below -1.65 mV |
-| ff, 15 | +0.94 mV | +0.32 mV (0.64 mV) | +0.62 mV | +3.88 mV | -3.26 mV |
+| tt, 1 | -2.56 mV | +4.33 mV (0.38 mV) | -6.89 mV | -4.60 mV | -2.29 mV |
+| tt, 15 | +2.69 mV | +2.83 mV (0.36 mV) | -0.15 mV | +3.31 mV | -3.46 mV |
+| ss, 1 | -5.94 mV | +2.23 mV (0.34 mV) | -8.17 mV | -6.30 mV | -1.87 mV |
+| ss, 15 | +3.94 mV | +4.94 mV (0.34 mV) | -1.00 mV | +2.96 mV | -3.96 mV |
+| ff, 1 | +0.69 mV | +7.26 mV (0.33 mV) | -6.57 mV | -5.19 mV | -1.38 mV |
+| ff, 15 | +1.06 mV | -0.25 mV (0.49 mV) | +1.31 mV | +3.88 mV | -2.57 mV |
 
-With the terms from decisions the first-flip rule keeps code 0 at all three points of the direct search: each lies inside the range that the direct search allows, and each calibration trip point at code 0 lies above its tap. The superposition misses by 1.6 to 4.7 mV, and not by a fraction of a millivolt. Its cause, as far as scratch runs of copies of the calpath and direct-search benches showed it: the comparator's trip point depends on what the hold nodes do during its integration window and on how long it has rested since its last firing, and neither is in the node voltages at the PHI_C rise that the calpath bench reads. Separate sensitivities to the held and the reference common mode (about -0.74 and +0.88 mV/mV at comparator 15 at tt, from threshold bisections with the input and the ladder moved) still left about +3.1 mV there; the held difference averaged over the first 0.2 or 0.3 ns of the firing fitted comparator 15 but not comparator 1; and firing twice in the last two cycles of a slot moved the trip point by 3.5 mV.
+With the terms from decisions the first-flip rule keeps code 0 at all three points of the direct search: each lies inside the range that the direct search allows, and each calibration trip point at code 0 lies above its tap by less than a trim step. The superposition misses by 1.4 to 4.0 mV, and not by a fraction of a millivolt. Its cause, as far as scratch runs of copies of the calpath and direct-search benches showed it: the comparator's trip point depends on what the hold nodes do during its integration window and on how long it has rested since its last firing, and neither is in the node voltages at the PHI_C rise that the calpath bench reads. Separate sensitivities to the held and the reference common mode (about -0.74 and +0.88 mV/mV at comparator 15 at tt, from threshold bisections with the input and the ladder moved) still left about +3.1 mV there; the held difference averaged over the first 0.2 or 0.3 ns of the firing fitted comparator 15 but not comparator 1; and firing twice in the last two cycles of a slot moved the trip point by 3.5 mV.
 
-The simulator settings limit these figures. The converter benches run at ngspice's default reltol of 1e-3 with device bypass. In scratch runs at tt, comparator 15's conversion threshold at code 0 read +2.50 to +3.01 mV over the taps for bisection windows of 5 to 40 mV at those settings, and +3.12 to +3.17 mV for all of them at reltol 1e-4 without bypass; at those tighter settings the calibration trip point read +2.88 mV (0.07 mV bracket) and the term +0.29 mV, against -1.35 mV in the table. Every figure of the table therefore carries about 1 mV of numerical scatter, which the direct search's codes survive, and the differences from the superposition are larger than that.
+The simulator settings limit these figures. The converter benches run at ngspice's default reltol of 1e-3 with device bypass. In scratch runs at tt, comparator 15's conversion threshold at code 0 read +2.50 to +3.01 mV over the taps for bisection windows of 5 to 40 mV at those settings, and +3.12 to +3.17 mV for all of them at reltol 1e-4 without bypass, in a copy of the direct search whose select lines come from bench sources; the calterm bench, whose select lines are tied at code 0, reads +2.69 mV at the tighter settings. The calpath bench's e_cal at comparator 15 at tt read -3.05 mV at the default settings and -2.26 mV at the tighter ones. A first version of the calterm bench at the default settings (five slots in an 8 mV window) put the terms 0.3 to 1.2 mV away from the table above, and left comparator 1 at ff unbracketed. The table is therefore good to about 0.5 mV, and the direct search's codes and the differences from the superposition are larger than that. The other benches that bisect thresholds at the default settings carry the same scatter; they were not rerun.
 
-Fix: not made in the model. The term from decisions costs five 10-cycle slots and a conversion bisection a comparator, about 6 minutes a comparator at tt and more at ss, and the model bench is already at 11.2 of its 12 minutes at ss, so CI's model still carries the superposed term. What that leaves: the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8; the agreement row uses the term only to choose the code at which the model and the slice are compared, and compares both at that code; but the calibrated offset and gain error do depend on it. Taking the differences above as linear in k, they move the small range's offset by -0.10 LSB at tt and ss and by -0.08 LSB or more at ff, and its gain error by -0.68% at tt and -0.65% at ss; at ff, where comparator 1 was not bracketed, the gain error moves by more than -0.37%, possibly upwards. The datasheet states these beside the model's figures. The large range was not measured. The key calibration_term stands in the pending list.
+Fix: not made in the model. The term from decisions costs six 10-cycle slots and a conversion bisection a comparator at the tighter tolerances, about 20 minutes a run with six runs at once (about 13 minutes at the default tolerances with five slots), and the model bench is already at 11.2 to 12.2 of its 12 minutes at ss in the clean-clone CI runs of commits 7376b52 and 279f780, so CI's model still carries the superposed term. What that leaves: the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8; the agreement row uses the term only to choose the code at which the model and the slice are compared, and compares both at that code; but the calibrated offset and gain error do depend on it. Taking the differences above as linear in k, they move the small range's offset by -0.092, -0.093 and -0.063 LSB and its gain error by -0.27, -0.48 and -0.27% at tt, ss and ff. The datasheet states these beside the model's figures. The large range was not measured. The key calibration_term stands in the pending list.
 
 ## Select lines held to a half cycle in the flow
 The first flow run of the calibration logic missed setup by 0.962 ns at the slow corner (ss, -40 C, 1.76 V, with a 5% derate). The constraints held every output to the rising edge that follows its falling-edge launch, and the select lines leave the code flops through the clock gate and its tree (about 1.2 ns), the flop (0.9 ns) and two decode gates. The analog macro reads CAL_EN and CAL_FIRE while CLK is high, so those two, CAL_TRACK, BUSY and CAL_ERR keep the half-cycle requirement. A comparator's selectors and reference samplers get at least five tracking cycles after its code changes before it fires again, and CALSEL changes only as a new comparator starts its 64 cycles of tracking.
