@@ -67,7 +67,7 @@ Every figure below comes from the run of `.ci/run` (which runs `make test`) on a
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at +0.07 to +0.11 LSB and its gain error at +1.4 to +2.1% in the small range over the corners, and at +0.11 to +0.13 LSB and +0.05 to +0.31% in the large range (`make model-ranges` on the model inputs of the clean-clone CI run of commit 264ad04, seed 1, whose model figures equal this run's). Those two figures rest on the model's superposed calibration term. Measured from decisions in the whole converter (`make calterm`, schematic with extracted core, no mismatch, outside CI), the term lies 1.4 to 4.0 mV below the superposed one at comparators 1 and 15, which moves the small range's offset by -0.06 to -0.09 LSB and its gain error by -0.27 to -0.48% over the corners; with the measured terms the first-flip rule keeps the same codes as the direct search through the calibration path at all three of its points, where the superposed term misses one (design notes, calibration term against a direct search).
 
-An earlier clean-clone run, of commit 264ad04, and a later one, of commit 279f780, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
+An earlier clean-clone run, of commit 264ad04, and two later ones, of commits 279f780 and 72c66ca, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
 
 ### Run time
 
@@ -92,7 +92,7 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 | logic | 1 | 0.4 min | 2 min |
 | model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling, and in the run of commit 279f780 467 CPU-minutes, 62.8 minutes of bench wall time (64 for the whole `.ci/run`) and a model run up to 12.2 minutes. A model run spends about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling, in the run of commit 279f780 467 CPU-minutes, 62.8 minutes of bench wall time (64 for the whole `.ci/run`) and a model run up to 12.2 minutes, and in the run of commit 72c66ca 436 CPU-minutes, 58.8 minutes of bench wall time (60 for the whole `.ci/run`), with the model (9.0 minutes), flow (13.5) and selorder (1.8) within their ceilings and ramp (42.1), cm (5.4) and slice (1.5) over theirs. A model run spends about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 

@@ -147,7 +147,7 @@ The term itself, measured: the calterm bench (`make calterm`, outside CI) finds,
 
 With the terms from decisions the first-flip rule keeps code 0 at all three points of the direct search: each lies inside the range that the direct search allows, and each calibration trip point at code 0 lies above its tap by less than a trim step. The superposition misses by 1.4 to 4.0 mV, and not by a fraction of a millivolt. Its cause, as far as scratch runs of copies of the calpath and direct-search benches showed it: the comparator's trip point depends on what the hold nodes do during its integration window and on how long it has rested since its last firing, and neither is in the node voltages at the PHI_C rise that the calpath bench reads. Separate sensitivities to the held and the reference common mode (about -0.74 and +0.88 mV/mV at comparator 15 at tt, from threshold bisections with the input and the ladder moved) still left about +3.1 mV there; the held difference averaged over the first 0.2 or 0.3 ns of the firing fitted comparator 15 but not comparator 1; and firing twice in the last two cycles of a slot moved the trip point by 3.5 mV.
 
-The simulator settings limit these figures. The converter benches run at ngspice's default reltol of 1e-3 with device bypass. In scratch runs at tt, comparator 15's conversion threshold at code 0 read +2.50 to +3.01 mV over the taps for bisection windows of 5 to 40 mV at those settings, and +3.12 to +3.17 mV for all of them at reltol 1e-4 without bypass, in a copy of the direct search whose select lines come from bench sources; the calterm bench, whose select lines are tied at code 0, reads +2.69 mV at the tighter settings. The calpath bench's e_cal at comparator 15 at tt read -3.05 mV at the default settings and -2.26 mV at the tighter ones. A first version of the calterm bench at the default settings (five slots in an 8 mV window) put the terms 0.3 to 1.2 mV away from the table above, and left comparator 1 at ff unbracketed. The table is therefore good to about 0.5 mV, and the direct search's codes and the differences from the superposition are larger than that. The other benches that bisect thresholds at the default settings carry the same scatter; they were not rerun.
+The simulator settings limit these figures. The converter benches run at ngspice's default reltol of 1e-3 with device bypass. In scratch runs at tt, comparator 15's conversion threshold at code 0 read +2.50 to +3.01 mV over the taps for bisection windows of 5 to 40 mV at those settings, and +3.12 to +3.17 mV for all of them at reltol 1e-4 without bypass, in a copy of the direct search whose select lines come from bench sources; the calterm bench, whose select lines are tied at code 0, reads +2.69 mV at the tighter settings. The calpath bench's e_cal at comparator 15 at tt read -3.05 mV at the default settings and -2.26 mV at the tighter ones. A first version of the calterm bench at the default settings (five slots in an 8 mV window) put the terms 0.3 to 1.2 mV away from the table above, and left comparator 1 at ff unbracketed. The table is therefore good to about 0.5 mV; its differences from the superposition are larger than that, and the codes that it predicts for the direct search do not turn on it. The other benches that bisect thresholds at the default settings carry the same scatter; they were not rerun.
 
 Fix: not made in the model. The term from decisions costs six 10-cycle slots and a conversion bisection a comparator at the tighter tolerances, about 20 minutes a run with six runs at once (about 13 minutes at the default tolerances with five slots), and the model bench is already at 11.2 to 12.2 of its 12 minutes at ss in the clean-clone CI runs of commits 7376b52 and 279f780, so CI's model still carries the superposed term. What that leaves: the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8; the agreement row uses the term only to choose the code at which the model and the slice are compared, and compares both at that code; but the calibrated offset and gain error do depend on it. Taking the differences above as linear in k, they move the small range's offset by -0.092, -0.093 and -0.063 LSB and its gain error by -0.27, -0.48 and -0.27% at tt, ss and ff. The datasheet states these beside the model's figures. The large range was not measured. The key calibration_term stands in the pending list.
 
