@@ -7,7 +7,7 @@ BENCHES := ramp startup stress track slice decision memory cm calpath model mode
 	direct_search calterm comparator_offset comparator_decision
 
 .PHONY: all setup netlists layout picture tables sizes ramp $(addprefix sim-,$(BENCHES)) logic flow model plots \
-	model-ranges direct-search calterm pytest signoff test times clean
+	model-ranges direct-search calterm calterm-large pytest signoff test times clean
 
 all: netlists
 
@@ -126,6 +126,11 @@ direct-search: setup netlists layout
 # calibration term of comparators 1 and 15 from their decisions through both paths, outside CI
 calterm: setup netlists layout
 	signoff sim $(CONFIG) calterm --corner tt,ss,ff --at under_test=1,15 --out build/calterm
+
+# the same in the large range, with a window for its larger terms
+calterm-large: setup netlists layout
+	signoff sim $(CONFIG) calterm --corner tt,ss,ff --at under_test=1,15 --at range_sync=1 --at cal_window=0.016 \
+		--at cal_centre=0.006 --out build/calterm_large
 
 # tests
 pytest: setup

@@ -12,11 +12,11 @@ def _figure(table, key, name):
     try:
         value = float(table[key])
     except KeyError:
-        raise CalibrationTermError(f"{name}: no figure for comparator {key}") from None
+        raise CalibrationTermError(f"{name}: no {key}") from None
     except (TypeError, ValueError):
-        raise CalibrationTermError(f"{name}: comparator {key} is not a number: {table[key]!r}") from None
+        raise CalibrationTermError(f"{name}: {key} is not a number: {table[key]!r}") from None
     if value != value or value in (float("inf"), float("-inf")):
-        raise CalibrationTermError(f"{name}: comparator {key} is not finite")
+        raise CalibrationTermError(f"{name}: {key} is not finite")
     return value
 
 
@@ -31,43 +31,30 @@ def _between(k, points):
     raise CalibrationTermError(f"comparator {k} lies outside the measured points {points}")
 
 
-def common_mode_shift(k, params):
-    """Trip-point shift per mV of input common mode, s_k, through comparators 1, 8 and 15."""
-    table = params.get("cm_shift_mv_per_mv")
-    if not isinstance(table, dict):
-        raise CalibrationTermError("cm_shift_mv_per_mv is missing")
-    points = [(key, _figure(table, str(key), "cm_shift_mv_per_mv")) for key in (1, 8, 15)]
-    return _between(k, points)
+def measured_term_mv(k, params):
+    """Calibration term at comparator 1 or 15 from the calterm figures, in mV.
 
-
-def path_terms(k, params):
-    """(e_cal - e_conv, dcm) at comparator k in mV, linear in k between comparators 1 and 15."""
-    table = params.get("calpath")
+    The calterm deck finds, from decisions at code 0, the conversion threshold through the 50 ohm
+    path (conv_mv) and the trip point that the first-flip search sees through the replica path
+    (cal_mv), both less the comparator's taps. The term is the first less the second.
+    """
+    table = params.get("calterm")
     if not isinstance(table, dict):
-        raise CalibrationTermError("calpath is missing")
-    differential, common = [], []
-    for key in MEASURED:
-        entry = table.get(str(key))
-        if not isinstance(entry, dict):
-            raise CalibrationTermError(f"calpath: no figures for comparator {key}")
-        e_cal = _figure(entry, "e_cal_mv", f"calpath {key}")
-        e_conv = _figure(entry, "e_conv_mv", f"calpath {key}")
-        differential.append((key, e_cal - e_conv))
-        common.append((key, _figure(entry, "cm_mv", f"calpath {key}")))
-    return _between(k, differential), _between(k, common)
+        raise CalibrationTermError("calterm is missing")
+    entry = table.get(str(k))
+    if not isinstance(entry, dict):
+        raise CalibrationTermError(f"calterm: no figures for comparator {k}")
+    return _figure(entry, "conv_mv", f"calterm {k}") - _figure(entry, "cal_mv", f"calterm {k}")
 
 
 def calibration_term_mv(k, params):
     """Conversion threshold after a first flip, less its tap and the quantisation u, in mV.
 
-    The search sees comparator k's trip point moved by -(e_cal - e_conv) through the replica
-    path and by +s_k * dcm through the common-mode difference, so a first flip at code c leaves
-    the conversion threshold at tap + u + (e_cal - e_conv) - s_k * dcm, with u from 0 to one
-    trim step. s_k is measured at comparators 1, 8 and 15 and is piecewise linear between them;
-    e_cal - e_conv and dcm are measured at comparators 1 and 15 and are linear in k between them.
+    The search sees comparator k's trip point at its conversion threshold less the term, so a
+    first flip at code c leaves the conversion threshold at tap + u + term, with u from 0 to one
+    trim step. The term is measured at comparators 1 and 15 and is linear in k between them.
     """
-    differential, common = path_terms(k, params)
-    return differential - common_mode_shift(k, params) * common
+    return _between(k, [(key, measured_term_mv(key, params)) for key in MEASURED])
 
 
 def calibration_threshold_mv(conversion_mv, term_mv):

@@ -21,6 +21,7 @@ VCM = 1.0
 LSB_SMALL = 0.03125
 TAPS = 67
 MINUTES = 20
+CALTERM_MINUTES = 40
 
 # ngspice goes on after these, so they are looked for in the log
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -401,7 +402,11 @@ METHOD = {
                 "another at code +1, the larger shift of the two, as the cm bench takes it",
     "code_step": "one instance each at comparators 1, 8 and 15 searched at codes 0 and +1, at VCM - 10 mV and on another "
                  "at VCM + 10 mV, the mean step in LSB, as the cm bench takes it",
-    "calpath": "benches/calpath.sp as it stands, comparators 1 and 15",
+    "calterm": "benches/calterm.sp as it stands, comparators 1 and 15: the conversion threshold at code 0 bisected "
+               "through the 50 ohm path, and the calibration trip point at code 0 bisected from six judged 10-cycle "
+               "slots of the calibration path with the logic's edges, a bench step onto the hold nodes read from the "
+               "held difference; the calibration search at reltol 3e-4 and the conversion search at 1e-4, both "
+               "without bypass",
     "decision": "the ten spread instances at log-spaced overdrives from their own thresholds, three decisions of "
                 "alternating sign each, the slowest from the CLK rise at the clock generator's input to Q at half the "
                 "supply; overdrives not decided within the cycle are left out",
@@ -474,6 +479,15 @@ def characterise_slice(runner, params, steps):
     return sliced, terms
 
 
+def read_calterm(found, where):
+    """Figures of one calterm run in mV; a run whose own checks failed cannot be used."""
+    failures = need(found, "calterm_failures", where)
+    if failures != 0:
+        raise CharacteriseError(f"{where}: {failures:g} of the calterm bench's checks failed")
+    return {name: need(found, f"calterm_{name}", where)
+            for name in ("conv_mv", "cal_mv", "cal_width_mv", "line_residual_mv", "replica_mv")}
+
+
 def slice_thresholds_optional(found, k):
     thresholds = {}
     for name, value in found.items():
@@ -496,13 +510,12 @@ def run(directory):
     found = runner.simulate("taps", BENCHES / "model_converter.sp", {"searching": 0}, operating_point=True)
     params["taps_small_v"], params["taps_large_v"] = read_taps(found)
 
-    # calibration path at comparators 1 and 15
-    params["calpath"] = {}
-    for k in (1, 15):
-        found = runner.simulate(f"calpath{k}", BENCHES / "calpath.sp", {"under_test": k})
-        params["calpath"][str(k)] = {"e_cal_mv": need(found, "e_cal_mv", f"calpath{k}"),
-                                     "e_conv_mv": need(found, "e_conv_mv", f"calpath{k}"),
-                                     "cm_mv": need(found, "calpath_cm_mv", f"calpath{k}")}
+    # calibration term at comparators 1 and 15 from decisions through both paths
+    params["calterm"] = {}
+    for k in calterm.MEASURED:
+        found = runner.simulate(f"calterm{k}", BENCHES / "calterm.sp", {"under_test": k}, minutes=CALTERM_MINUTES)
+        params["calterm"][str(k)] = read_calterm(found, runner.directory / f"calterm{k}.log")
+        log(f"comparator {k}: calibration term {calterm.measured_term_mv(k, params):+.3f} mV")
 
     # comparator instances
     found = runner.simulate("instances", BENCHES / "model_instances.sp", instance_references(params["taps_small_v"]))
@@ -547,8 +560,9 @@ def run(directory):
         report[f"cm_shift{k}"] = shift[k]
         report[f"code_step{k}_lsb"] = step[k]
     for k in ("1", "15"):
-        for name, value in params["calpath"][k].items():
-            report[f"calpath{k}_{name}"] = value
+        for name, value in params["calterm"][k].items():
+            report[f"calterm{k}_{name}"] = value
+        report[f"calterm{k}_term_mv"] = calterm.measured_term_mv(int(k), params)
     for k in (14, 15):
         report[f"calibration_term{k}_mv"] = terms[k]
     for name, seconds in runner.times.items():

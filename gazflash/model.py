@@ -79,8 +79,8 @@ def check_params(params):
     """Check every figure that the model reads, and return params unchanged."""
     if not isinstance(params, dict):
         raise ModelError("params must be a JSON object")
-    for key in ("corner", "seed", "taps_small_v", "taps_large_v", "offset_sigma_mv", "cm_shift_mv_per_mv",
-                "code_step_lsb", "calpath", "noise", "decision", "track", "slice"):
+    for key in ("corner", "seed", "taps_small_v", "taps_large_v", "offset_sigma_mv", "code_step_lsb", "calterm",
+                "noise", "decision", "track", "slice"):
         if key not in params:
             raise ModelError(f"params: {key} is missing")
     seed = _number(params["seed"], "seed")
@@ -92,12 +92,11 @@ def check_params(params):
             raise ModelError(f"params: {name} must rise from T(-33) to T(+33)")
     if not _number(params["offset_sigma_mv"], "offset_sigma_mv") > 0:
         raise ModelError("params: offset_sigma_mv must be positive")
-    for name in ("cm_shift_mv_per_mv", "code_step_lsb"):
-        table = _table(params, name)
-        for key in MEASURED_STEPS:
-            if str(key) not in table:
-                raise ModelError(f"params: {name} has no figure for comparator {key}")
-            _number(table[str(key)], f"{name}.{key}")
+    table = _table(params, "code_step_lsb")
+    for key in MEASURED_STEPS:
+        if str(key) not in table:
+            raise ModelError(f"params: code_step_lsb has no figure for comparator {key}")
+        _number(table[str(key)], f"code_step_lsb.{key}")
     for key in MEASURED_STEPS:
         if not _number(params["code_step_lsb"][str(key)], f"code_step_lsb.{key}") > 0:
             raise ModelError(f"params: code_step_lsb.{key} must be positive")

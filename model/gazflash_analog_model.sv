@@ -101,7 +101,7 @@ module gazflash_analog_model (
   // trip point that the search sees
   function automatic real calibration_threshold_mv(input integer k, input integer code);
     return conversion_threshold_mv(k, code)
-         - calibration_term[k];                                     // replica path and common mode
+         - calibration_term[k];                                     // conversion less calibration trip (calterm)
   endfunction
 
   // input less threshold at a calibration firing on comparator k's own taps, no noise

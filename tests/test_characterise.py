@@ -122,6 +122,23 @@ LEVELS = [0.1, 0.2, 0.4, 0.7, 1.2, 2.0, 3.5, 7.8125, 15, 30]
 TIMES = [(level, (1.5 - 0.05 * math.log(level), 1.4 - 0.05 * math.log(level), 1.45)) for level in LEVELS]
 
 
+def test_calterm_figures_and_failed_checks():
+    print("a calterm log with its figures, one whose checks failed, and one without its trip point")
+    found = characterise.figures("calterm_mv = -6.80\ncalterm_conv_mv = -2.562\ncalterm_cal_mv = 4.24\n"
+                                 "calterm_cal_width_mv = 0.31\ncalterm_line_residual_mv = 0.0013\n"
+                                 "calterm_replica_mv = -0.18\ncalterm_gain = 0.0069\ncalterm_failures = 0\n")
+    figures = characterise.read_calterm(found, "calterm1")
+    assert figures["conv_mv"] == pytest.approx(-2.562)
+    assert figures["cal_mv"] == pytest.approx(4.24)
+    with pytest.raises(characterise.CharacteriseError, match="1 of the calterm bench's checks failed"):
+        characterise.read_calterm(dict(found, calterm_failures=1.0), "calterm1")
+    del found["calterm_cal_mv"]
+    with pytest.raises(characterise.CharacteriseError, match="calterm_cal_mv"):
+        characterise.read_calterm(found, "calterm1")
+    with pytest.raises(characterise.CharacteriseError, match="calterm_failures"):
+        characterise.read_calterm({}, "calterm1")
+
+
 def test_instances_give_shift_step_and_decision():
     print("characterise: instance figures with known answers")
     found = synthetic_instances(SHIFT, STEP, OFFSETS, TIMES)

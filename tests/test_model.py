@@ -19,62 +19,54 @@ def case(name):
 
 
 def tt_terms():
-    """The architecture's tt figures at comparators 1 and 15."""
-    return {"cm_shift_mv_per_mv": {"1": 0.866, "8": 0.05, "15": -0.781},
-            "calpath": {"1": {"e_cal_mv": 0.69, "e_conv_mv": 0.0, "cm_mv": 6.51},
-                        "15": {"e_cal_mv": 1.53, "e_conv_mv": 0.0, "cm_mv": 3.09}}}
+    """The calterm bench's tt figures at comparators 1 and 15, reltol 1e-4."""
+    return {"calterm": {"1": {"conv_mv": -2.5625, "cal_mv": 4.326},
+                        "15": {"conv_mv": 2.6875, "cal_mv": 2.834}}}
 
 
 # sign of the calibration term
 
-def test_calibration_term_at_comparator_1_is_negative():
-    print("tt, comparator 1: (e_cal - e_conv) - s_1 * dcm = 0.69 - 0.866 * 6.51")
-    assert calterm.calibration_term_mv(1, tt_terms()) == pytest.approx(-4.948, abs=0.001)
+def test_calibration_term_is_conversion_less_calibration_trip():
+    print("tt, comparator 1: conversion -2.5625 mV less calibration trip point +4.326 mV from the taps")
+    assert calterm.calibration_term_mv(1, tt_terms()) == pytest.approx(-6.8885, abs=1e-4)
+    assert calterm.calibration_term_mv(15, tt_terms()) == pytest.approx(-0.1465, abs=1e-4)
 
 
 def test_first_flip_keeps_code_0_with_the_right_sign():
-    print("conversion thresholds tap - 6.0 mV at code -1 and tap + 1.8 mV at code 0")
-    thresholds = {-1: TAP_1 - 6.0, 0: TAP_1 + 1.8, 1: TAP_1 + 9.6}
+    print("conversion thresholds tap - 8.0 mV at code -1 and tap - 0.2 mV at code 0, term -6.8885 mV")
+    thresholds = {-1: TAP_1 - 8.0, 0: TAP_1 - 0.2, 1: TAP_1 + 7.6}
     term = calterm.calibration_term_mv(1, tt_terms())
     seen = {code: calterm.calibration_threshold_mv(value, term) - TAP_1 for code, value in thresholds.items()}
-    assert seen[-1] == pytest.approx(-1.05, abs=0.01)
-    assert seen[0] == pytest.approx(6.75, abs=0.01)
+    assert seen[-1] == pytest.approx(-1.1115, abs=1e-4)
+    assert seen[0] == pytest.approx(6.6885, abs=1e-4)
     code, end = calterm.first_flip_code(thresholds, TAP_1, term)
     assert (code, end) == (0, False)
-    assert thresholds[code] - TAP_1 == pytest.approx(1.8)
+    assert thresholds[code] - TAP_1 == pytest.approx(-0.2)
     assert calterm.first_flip_code(thresholds, TAP_1, -term) == (1, False)
 
 
 def test_model_search_keeps_code_0_with_the_right_sign(tmp_path):
-    print("model and calibration logic, comparator 1 at tap - 6.0 mV (code -1) and tap + 1.8 mV (code 0), no noise")
+    print("model and calibration logic, comparator 1 at tap - 8.0 mV (code -1) and tap - 0.2 mV (code 0), no noise")
     params = case("params_tt.json")
     params["noise"]["decision_mv"] = 0.0
     params["code_step_lsb"]["1"] = 7.8 / LSB
     params["track"]["residual_poly_v"] = [0.0, 0.0, 0.0, 0.0]
     offsets = np.zeros((1, 15))
-    offsets[0, 0] = 1.8
+    offsets[0, 0] = -0.2
     found = model.simulate_offsets(params, tmp_path, offsets, 0.0, [1], [1])
     table = found["tables"][0]
-    assert table[(1, -1)] == pytest.approx(-6.0, abs=1e-6)
-    assert table[(1, 0)] == pytest.approx(1.8, abs=1e-6)
+    assert table[(1, -1)] == pytest.approx(-8.0, abs=1e-6)
+    assert table[(1, 0)] == pytest.approx(-0.2, abs=1e-6)
     assert found["calibration"]["codes"][0, 0] == 0
-    assert found["calibration"]["threshold_error_mv"][0, 0] == pytest.approx(1.8, abs=1e-4)
+    assert found["calibration"]["threshold_error_mv"][0, 0] == pytest.approx(-0.2, abs=1e-4)
 
 
 # calibration term and first flip
 
-def test_common_mode_shift_is_piecewise_linear_through_1_8_15():
-    print("s_k at comparators 4 and 12 from 0.866, 0.05 and -0.781")
-    params = tt_terms()
-    assert calterm.common_mode_shift(4, params) == pytest.approx(0.866 + (0.05 - 0.866) * 3 / 7)
-    assert calterm.common_mode_shift(12, params) == pytest.approx(0.05 + (-0.781 - 0.05) * 4 / 7)
-
-
-def test_path_terms_are_linear_between_1_and_15():
-    print("e_cal - e_conv and dcm at comparator 8, midway")
-    differential, common = calterm.path_terms(8, tt_terms())
-    assert differential == pytest.approx((0.69 + 1.53) / 2)
-    assert common == pytest.approx((6.51 + 3.09) / 2)
+def test_calibration_term_is_linear_between_1_and_15():
+    print("term at comparators 8 and 12 between -6.8885 and -0.1465 mV")
+    assert calterm.calibration_term_mv(8, tt_terms()) == pytest.approx((-6.8885 - 0.1465) / 2, abs=1e-4)
+    assert calterm.calibration_term_mv(12, tt_terms()) == pytest.approx(-6.8885 + 6.742 * 11 / 14, abs=1e-4)
 
 
 @pytest.mark.parametrize("thresholds, expected", [
@@ -102,18 +94,24 @@ def test_first_flip_refuses_missing_codes(thresholds, message):
 
 
 def test_calibration_term_refuses_missing_figures():
-    print("calibration term without comparator 15's calpath figures, and outside 1 to 15")
+    print("calibration term without comparator 15's calterm figures, without a trip point, and outside 1 to 15")
     params = tt_terms()
-    del params["calpath"]["15"]
+    del params["calterm"]["15"]
     with pytest.raises(CalibrationTermError, match="comparator 15"):
         calterm.calibration_term_mv(3, params)
+    params = tt_terms()
+    del params["calterm"]["1"]["cal_mv"]
+    with pytest.raises(CalibrationTermError, match="calterm 1: no cal_mv"):
+        calterm.calibration_term_mv(3, params)
+    with pytest.raises(CalibrationTermError, match="calterm is missing"):
+        calterm.calibration_term_mv(3, {})
     with pytest.raises(CalibrationTermError, match="outside 1 to 15"):
         calterm.calibration_term_mv(16, tt_terms())
 
 
 # parameters
 
-@pytest.mark.parametrize("key", ["taps_small_v", "offset_sigma_mv", "code_step_lsb", "calpath", "noise", "decision",
+@pytest.mark.parametrize("key", ["taps_small_v", "offset_sigma_mv", "code_step_lsb", "calterm", "noise", "decision",
                                  "track", "slice", "seed"])
 def test_params_missing_a_key_fail(tmp_path, key):
     print(f"params.json without {key}")
@@ -133,7 +131,7 @@ def test_params_missing_a_key_fail(tmp_path, key):
     (lambda p: p["decision"]["time_ns"].pop(), "decision.time_ns"),
     (lambda p: p["decision"]["overdrive_mv"].reverse(), "rising"),
     (lambda p: p["slice"]["15"]["thresholds_mv"].pop("0"), "code 0"),
-    (lambda p: p["calpath"]["1"].update(cm_mv="x"), "not a number"),
+    (lambda p: p["calterm"]["1"].update(cal_mv="x"), "not a number"),
     (lambda p: p["track"].update(residual_poly_v=[0.0, 1.0]), "residual_poly_v"),
 ])
 def test_params_with_bad_figures_fail(change, message):
@@ -169,7 +167,8 @@ def test_parameter_file_carries_the_calibration_term():
     print("the model's parameter file holds the calibration term from calterm")
     params = case("params_tt.json")
     lines = {line.split()[0]: line.split()[2:] for line in model.parameter_text(params).splitlines()}
-    assert float(lines["calibration_term_mv"][0]) == pytest.approx(-4.948, abs=0.001)
+    assert float(lines["calibration_term_mv"][0]) == pytest.approx(-6.8885, abs=0.001)
+    assert float(lines["calibration_term_mv"][14]) == pytest.approx(-0.1465, abs=0.001)
     assert len(lines["taps_small_v"]) == 67
 
 
