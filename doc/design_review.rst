@@ -137,7 +137,7 @@ again (R5-1 to R5-7). The status column says what CI runs today.
      - Benches share no results, so the model bench cannot read the block benches' figures.
      - serious
      - The model bench simulates its own inputs in each run.
-     - model bench, which runs its own calpath, comparator-instance, noise, track and converter simulations at its corner and seed (runs in CI)
+     - model bench, which runs its own calterm, comparator-instance, noise, track and converter simulations at its corner and seed (runs in CI)
    * - R4-2
      - The plan's CI table did not close at 300 CPU-minutes.
      - serious
@@ -161,8 +161,8 @@ again (R5-1 to R5-7). The status column says what CI runs today.
    * - R5-1
      - Calibration lands each threshold where its own path puts it. The replica path's common-mode difference, through the comparator's common-mode sensitivity, moves comparator 1's calibrated threshold by about 0.18 LSB at tt.
      - serious
-     - The model carries the term (e_cal - e_conv) - s_k dcm for each comparator from figures that its bench measures at its corner and seed, defined once in gazflash/calterm.py. A direct first-flip search through the calibration path on transistors checks the term, and the calterm bench measures the term itself from decisions through both paths; it lies 1.4 to 4.0 mV below the superposed term, which the model still carries (open, design notes).
-     - model bench calibration term and tests/test_model.py for its sign (run in CI), make direct-search and make calterm (outside CI, recorded in the design notes)
+     - The model carries for each comparator the term that its bench measures from decisions at comparators 1 and 15 at its own corner and seed, linear in k between them and defined once in gazflash/calterm.py: the calterm bench's conversion threshold through the 50 ohm path less the trip point that the calibration search sees through the replica path, both at code 0. The superposed term (e_cal - e_conv) - s_k dcm, which the model carried first, lay 1.4 to 4.0 mV above it and kept a code one above a direct first-flip search through the calibration path at comparator 15 at tt; the measured term keeps the direct search's code at all three of its points (design notes). The term is measured in the small range only, and the key calibration_term stands in the pending list for the large range.
+     - model bench, which runs benches/calterm.sp at comparators 1 and 15, and tests/test_model.py for the term's sign (run in CI); make direct-search and make calterm (outside CI, recorded in the design notes)
    * - R5-2
      - The agreement figure jumped by a whole trim step when two quantising searches differed near a flip.
      - serious

@@ -31,7 +31,7 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 A calibration decision takes N_SETTLE = 10 clock cycles, of which the replica pair tracks during the first 6. Both numbers are defined once, in benches/calibration_timing.spice.
 ## Results
 
-Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 7376b52, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml, with all four planted faults caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The model's rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
+Every figure below except those of the model rows model_dnl, model_inl, model_sndr and model_agreement comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 7376b52, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml, with all four planted faults caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The four model rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed; they are from `signoff sim` runs of the model bench at tt, ss and ff with seeds 1 and 2, as CI runs it, on the working tree of commit 4dd3017, whose calterm deck then tied RANGE_SYNC low and held its window as fixed values where the commit makes both parameters with the same defaults. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -43,11 +43,11 @@ Every figure below comes from the run of `.ci/run` (which runs `make test`) on a
 | trim_residual | at most 0.3 LSB | 0.122 LSB | tt, 60 seeds over the corners | extracted core | met |
 | decision_time | at most 2.0 ns | 1.987 ns | ss, from the CLK pin | extracted core | met |
 | core_decision_time | at most 2.0 ns | 1.985 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
-| model_dnl | at most 0.3 LSB | 0.265 LSB | ff, seed 2 (0.249 to 0.265 over the corners and seeds) | model | met |
-| model_inl | at most 0.4 LSB | 0.264 LSB | ff, seed 1 (0.237 to 0.264) | model | met |
-| model_sndr | at least 23.5 dB | 25.44 dB | tt, seed 2 (25.44 to 25.54) | model | met |
-| model_sndr_stretch | at least 24.5 dB | 25.44 dB | tt, seed 2 | model | stretch, met |
-| model_agreement | at most 0.1 LSB | 0.050 LSB | ff, seed 1 (0.000 to 0.050) | model against extracted core | met |
+| model_dnl | at most 0.3 LSB | 0.261 LSB | ff, seed 2 (0.243 to 0.261 over the corners and seeds) | model | met |
+| model_inl | at most 0.4 LSB | 0.238 LSB | ff, seed 1 (0.229 to 0.238) | model | met |
+| model_sndr | at least 23.5 dB | 25.51 dB | ff, seed 2 (25.51 to 25.64) | model | met |
+| model_sndr_stretch | at least 24.5 dB | 25.51 dB | ff, seed 2 | model | stretch, met |
+| model_agreement | at most 0.1 LSB | 0.032 LSB | ss, seed 1 (0.001 to 0.032) | model against extracted core | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL with the model | met |
 | flow_violations | 0 | 0 | routed | OpenROAD flow, sky130_fd_sc_hd | met |
 | flow_setup_slack, flow_hold_slack | at least 0 | +0.061 and +0.108 ns | slow and fast corners, 5% derate | OpenROAD flow | met |
@@ -65,7 +65,7 @@ Every figure below comes from the run of `.ci/run` (which runs `make test`) on a
 | model_noise_term (own) | at most 0.01 LSB | 0.0110 LSB | tt | schematic, .noise estimate | pending |
 | flow_idle_power (own) | at most 0.05 mW | 0.218 mW | typical library | routed logic, gate-level activity | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at +0.07 to +0.11 LSB and its gain error at +1.4 to +2.1% in the small range over the corners, and at +0.11 to +0.13 LSB and +0.05 to +0.31% in the large range (`make model-ranges` on the model inputs of the clean-clone CI run of commit 264ad04, seed 1, whose model figures equal this run's). Those two figures rest on the model's superposed calibration term. Measured from decisions in the whole converter (`make calterm`, schematic with extracted core, no mismatch, outside CI), the term lies 1.4 to 4.0 mV below the superposed one at comparators 1 and 15, which moves the small range's offset by -0.06 to -0.09 LSB and its gain error by -0.27 to -0.48% over the corners; with the measured terms the first-flip rule keeps the same codes as the direct search through the calibration path at all three of its points, where the superposed term misses one (design notes, calibration term against a direct search).
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at -0.004, -0.009 and +0.036 LSB and its gain error at +1.15, +1.46 and +1.58% in the small range at tt, ss and ff, seed 1, and at +0.071, +0.071 and +0.085 LSB and -0.04, +0.06 and +0.28% in the large range (the model in both ranges on the seed-1 model inputs of the runs of the model rows above, as `make model-ranges` runs it). The model's calibration term, the conversion threshold at code 0 less the trip point that the calibration search sees there, comes from decisions through both paths in the whole converter at comparators 1 and 15, which the model bench simulates at its own corner and seed (calterm bench, schematic with extracted core). The term was measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, outside CI), comparator 1's term lies 3.2 to 5.7 mV below the small range's, which would move the large range's offset by about -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9% over the corners (design notes, calibration term against a direct search); the key calibration_term stands in the pending list for it.
 
 An earlier clean-clone run, of commit 264ad04, and two later ones, of commits 279f780 and 72c66ca, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
 
@@ -92,7 +92,7 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 | logic | 1 | 0.4 min | 2 min |
 | model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling, in the run of commit 279f780 467 CPU-minutes, 62.8 minutes of bench wall time (64 for the whole `.ci/run`) and a model run up to 12.2 minutes, and in the run of commit 72c66ca 436 CPU-minutes, 58.8 minutes of bench wall time (60 for the whole `.ci/run`), with the model (9.0 minutes), flow (13.5) and selorder (1.8) within their ceilings and ramp (42.1), cm (5.4) and slice (1.5) over theirs. A model run spends about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling, in the run of commit 279f780 467 CPU-minutes, 62.8 minutes of bench wall time (64 for the whole `.ci/run`) and a model run up to 12.2 minutes, and in the run of commit 72c66ca 436 CPU-minutes, 58.8 minutes of bench wall time (60 for the whole `.ci/run`), with the model (9.0 minutes), flow (13.5) and selorder (1.8) within their ceilings and ramp (42.1), cm (5.4) and slice (1.5) over theirs. In those runs a model run spent about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. Since the model bench measures the calibration term from decisions, a model run took 29.8 minutes at ss with eight model runs at once (`signoff sim` of the working tree of commit 4dd3017), 22.6 of them in its two calterm runs, against its 12-minute ceiling; the run_time entry of the pending list carries it. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 
@@ -124,7 +124,7 @@ Both targets first run `make setup` and `make layout`, because the converter's b
 
 `make sim-BENCH CORNER=ss` runs one bench at one corner, for example `make sim-memory CORNER=ff`. `make layout` draws the core and `make picture` its PNG. The benches comparator_offset and comparator_decision characterise one comparator among fourteen others for sizing. Their hold nodes are charged through a plain nfet whose gate pulse from the bench stands in for the bootstrap switch, so no row reads them and CI does not run them. `make tables` sweeps the kit's devices into gm/ID, switch and delay tables under build/tables, and `make sizes` prints each block's sizes with their reasons from those tables.
 
-`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`, and `make model-ranges` runs the model in both ranges on that run's model inputs for the calibrated offset and gain error. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI. `make calterm` measures the calibration term of comparators 1 and 15 at tt, ss and ff from decisions, the trip point that the calibration search sees against the conversion threshold at code 0, in about 20 minutes a run with six runs at once, at reltol 1e-4; it is not part of CI either.
+`make logic` runs the calibration logic's testbench and reset test in Icarus, `make flow` takes the logic through the kit's stock OpenROAD flow, and `make model CORNER=ss` runs the model bench at one corner for both seeds. `make plots` redraws the datasheet's plots from the ramp and model runs of the last `signoff run`, and `make model-ranges` runs the model in both ranges on that run's model inputs for the calibrated offset and gain error. `make direct-search` runs the first-flip search through the calibration path on transistors, one decision a code, for comparator 1 at tt and comparator 15 at tt and ss, and then finds the conversion thresholds at the kept code and the code below it. It takes about ten minutes a run and is not part of CI. `make calterm` runs the calterm bench without mismatch at tt, ss and ff for comparators 1 and 15, in about 10 minutes a run with six runs at once; the model bench runs the same bench at its own corner and seed, and its calibration term, the conversion threshold at code 0 less the trip point that the calibration search sees there, both from decisions, is the model's. `make calterm-large` runs the calterm bench with RANGE_SYNC high, in the large range, which no bench in CI measures.
 
 Each fault is planted in a copy of the project, from a patch in tests/faults, and `signoff run` must see it fail a check. In signoff/gazflash.toml the FIRE buffer's pfet in clock_gen is 1.5 um long, which must fail decision_time at ss. The comparator's input quad drawn at 0.15 um instead of 0.75 um must fail model_offset_sigma, the offset spread that the model draws from. The calibration logic taking 5 zeros of 10 as a flip must fail the logic bench. In signoff/core.toml every selector input of the drawn core lands on the next tap, which LVS must catch.
 

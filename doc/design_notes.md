@@ -123,8 +123,8 @@ Fix: not made. A wider input quad would lower the noise, but decision_time has 1
 The first planted fault aimed at a model figure made the bootstrap switch's sampling device 1.2 um wide instead of 12 um, against a row on the model's track term at tt. In scratch runs of that bench the held amplitude of the 97 MHz tone fell from 0.247 to 0.142 V, but the track term read 0.0056 LSB against 0.0039 LSB, because the term is taken after a gain, offset and delay fit, which absorbs a slower but still linear switch. A boost capacitor 4 or 2.5 um wide instead of 10 um read 0.0039 and 0.0028 LSB, and 1 um wide left a gain of 0.15, which stops the fit.
 Fix: the model fault plants a slip that a model figure does see, the comparator's input quad drawn at 0.15 um instead of 0.75 um, against the offset spread that the model draws from (model_offset_sigma, 11.8 and 17.0 mV at tt with the slip against 3.8 and 5.8 mV without it, limit 8 mV). The sampling path's gain loss at 97 MHz, which the replica path does not see and calibration therefore does not remove, is still not a term of the model. It stands in the pending list as model_track_gain.
 
-## Calibration term against a direct search (open)
-The model places each calibrated threshold at tap + u + (e_cal - e_conv) - s_k dcm, superposing the calpath bench's signed figures on the cm bench's common-mode sensitivity (design review R5-1). `make direct-search` checks that term on transistors without superposition. In the whole converter without mismatch it steps the comparator's code from -5 through the calibration path itself, one decision a code in the logic's 10-cycle slots with its edges at the slow corner's delays, keeps the first code that decides 0, and then finds the conversion thresholds through the 50 ohm path at that code and the code below it. The prediction applies the first-flip rule to those two thresholds with the superposed term (calpath figures from scratch runs of the working tree with the same edges, cm figures from the clean-clone CI run of commit 4aa21f8).
+## Calibration term against a direct search
+The model first placed each calibrated threshold at tap + u + (e_cal - e_conv) - s_k dcm, superposing the calpath bench's signed figures on the cm bench's common-mode sensitivity (design review R5-1). `make direct-search` checks that term on transistors without superposition. In the whole converter without mismatch it steps the comparator's code from -5 through the calibration path itself, one decision a code in the logic's 10-cycle slots with its edges at the slow corner's delays, keeps the first code that decides 0, and then finds the conversion thresholds through the 50 ohm path at that code and the code below it. The prediction applies the first-flip rule to those two thresholds with the superposed term (calpath figures from scratch runs of the working tree with the same edges, cm figures from the clean-clone CI run of commit 4aa21f8).
 
 | Corner, comparator | Conversion threshold at -1 and 0, less the code 0 taps | Superposed term | Term allowed by the direct search | Code kept, direct | Code predicted |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The model places each calibrated threshold at tap + u + (e_cal - e_conv) - s_k d
 
 At comparator 15 at tt the superposed term is at least 0.30 mV too large, so its first flip lies one code above the direct search's.
 
-The term itself, measured: the calterm bench (`make calterm`, outside CI) finds, at code 0 in the whole converter without mismatch, the trip point that the calibration search sees and the conversion threshold, both from decisions. Two 10 fF bench capacitors step the hold nodes while the replica pair is open, one step a slot in the logic's 10-cycle slots with the same edges, and the step is read from the held difference before the firing; six slots bisect the step that turns the comparator from 0 to 1 within a 12 mV window. The conversion threshold is a bisection through the 50 ohm path to 0.125 mV. The term is the conversion threshold less the calibration trip point. The bench runs at reltol 1e-4 without device bypass (next paragraph but one). The superposed terms are from the calpath and cm figures of the clean-clone CI run of commit 7376b52.
+The term itself, measured: the calterm bench as first built (commit 72c66ca, `make calterm`, outside CI; run of its working tree) found, at code 0 in the whole converter without mismatch, the trip point that the calibration search sees and the conversion threshold, both from decisions. Two 10 fF bench capacitors step the hold nodes while the replica pair is open, one step a slot in the logic's 10-cycle slots with the same edges, and the step is read from the held difference before the firing; six slots bisect the step that turns the comparator from 0 to 1 within a 12 mV window. The conversion threshold is a bisection through the 50 ohm path to 0.125 mV. The term is the conversion threshold less the calibration trip point. That version ran at reltol 1e-4 without device bypass throughout (next paragraph but one). The superposed terms are from the calpath and cm figures of the clean-clone CI run of commit 7376b52.
 
 | Corner, comparator | Conversion threshold less the taps | Calibration trip point less the taps (bracket) | Term from decisions | Superposed term | Difference |
 |---|---|---|---|---|---|
@@ -149,7 +149,26 @@ With the terms from decisions the first-flip rule keeps code 0 at all three poin
 
 The simulator settings limit these figures. The converter benches run at ngspice's default reltol of 1e-3 with device bypass. In scratch runs at tt, comparator 15's conversion threshold at code 0 read +2.50 to +3.01 mV over the taps for bisection windows of 5 to 40 mV at those settings, and +3.12 to +3.17 mV for all of them at reltol 1e-4 without bypass, in a copy of the direct search whose select lines come from bench sources; the calterm bench, whose select lines are tied at code 0, reads +2.69 mV at the tighter settings. The calpath bench's e_cal at comparator 15 at tt read -3.05 mV at the default settings and -2.26 mV at the tighter ones. A first version of the calterm bench at the default settings (five slots in an 8 mV window) put the terms 0.3 to 1.2 mV away from the table above, and left comparator 1 at ff unbracketed. The table is therefore good to about 0.5 mV; its differences from the superposition are larger than that, and the codes that it predicts for the direct search do not turn on it. The other benches that bisect thresholds at the default settings carry the same scatter; they were not rerun.
 
-Fix: not made in the model. The term from decisions costs six 10-cycle slots and a conversion bisection a comparator at the tighter tolerances, about 20 minutes a run with six runs at once (about 13 minutes at the default tolerances with five slots), and the model bench is already at 11.2 to 12.2 of its 12 minutes at ss in the clean-clone CI runs of commits 7376b52 and 279f780, so CI's model still carries the superposed term. What that leaves: the DNL, INL and SNDR rows do not depend on a term that is common to the comparators or proportional to k - 8; the agreement row uses the term only to choose the code at which the model and the slice are compared, and compares both at that code; but the calibrated offset and gain error do depend on it. Taking the differences above as linear in k, they move the small range's offset by -0.092, -0.093 and -0.063 LSB and its gain error by -0.27, -0.48 and -0.27% at tt, ss and ff. The datasheet states these beside the model's figures. The large range was not measured. The key calibration_term stands in the pending list.
+Fix: the model bench measures the term itself. Its characterisation runs the calterm bench at comparators 1 and 15 at its own corner and seed, in place of the calpath bench, and the model takes the term as linear in k between them (gazflash/calterm.py); the common-mode sensitivities stay in its report only. For that the calterm bench changed in three ways:
+
+- It bisects the conversion threshold first, to 0.125 mV in a window of 32 mV each way, which holds a comparator's own offset under mismatch, and centres the calibration search 3.5 mV above it with 10 mV each way, since the table above puts the trip points from 1.3 mV below to 8.2 mV above the conversion thresholds.
+- Every slot is judged. A slot's step is its held difference before the firing less the one that the replica pair leaves alone, and that one comes from a straight line through the held differences and source values of all slots, instead of from a slot without a step. The line's largest residual was 0.06 mV in the runs below.
+- The calibration search runs at reltol 3e-4 without bypass, and the conversion search at 1e-4. Scratch runs of the earlier bench at 3e-4 put the trip point within 0.07 mV of 1e-4 at tt/15, ss/1, ss/15 and ff/1 in two thirds of the time, but two of the conversion thresholds one bisection step (0.125 mV) away.
+
+Without mismatch the reworked bench reads (signoff sim of the working tree of commit 4dd3017, whose deck then tied RANGE_SYNC low and held its window as fixed values where the commit makes both parameters with the same defaults; build/calterm_final, schematic with extracted core):
+
+| Corner, comparator | Conversion threshold less the taps | Calibration trip point less the taps (bracket) | Term | Term at 1e-4 (table above) |
+|---|---|---|---|---|
+| tt, 1 | -2.56 mV | +4.24 mV (0.31 mV) | -6.80 mV | -6.89 mV |
+| tt, 15 | +2.69 mV | +2.92 mV (0.33 mV) | -0.24 mV | -0.15 mV |
+| ss, 1 | -5.94 mV | +2.20 mV (0.27 mV) | -8.14 mV | -8.17 mV |
+| ss, 15 | +3.94 mV | +4.65 mV (0.29 mV) | -0.72 mV | -1.00 mV |
+| ff, 1 | +0.69 mV | +7.28 mV (0.35 mV) | -6.59 mV | -6.57 mV |
+| ff, 15 | +1.19 mV | -0.50 mV (0.31 mV) | +1.69 mV | +1.31 mV |
+
+Each term lies within 0.4 mV of the earlier run and inside the range that the direct search allows at its three points, so the first-flip rule keeps code 0 there. With mismatch, the model bench's terms at ss over eight seeds lie from -8.78 to -7.13 mV at comparator 1 and from -0.72 to +0.31 mV at comparator 15 (signoff sim of the working tree of commit 4dd3017, build/model_ss8). At ss, seed 1, the model's calibrated offset and gain error in the small range move from +0.114 LSB and +2.08% with the superposed term to -0.009 LSB and +1.46%, against the estimate of about +0.02 LSB and +1.6% that the differences gave.
+
+The cost is run time. A calterm run takes about 11 minutes at ss with eight runs at once, and a model run took 29.8 minutes against its 12-minute ceiling (eight model runs at ss at once, of which 22.6 minutes in the two calterm runs and 4.2 in the other transistor simulations). That stands in the run_time entry of the pending list. The model bench measures the term in the small range only, and the model applies it in the large range too. In the large range without mismatch, with the window at 6 mV above the conversion threshold and 16 mV each way (`make calterm-large` on the working tree of commit 4dd3017, build/calterm_large), the terms read -11.91 and -0.25 mV at comparators 1 and 15 at tt, -13.80 and +1.60 mV at ss and -9.74 and +1.27 mV at ff, brackets 0.45 to 0.56 mV. Comparator 1's term is thus 3.2 to 5.7 mV lower than in the small range, which would move the large range's calibrated offset by -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9%; the datasheet states those shifts, and the key calibration_term stays in the pending list for the large range.
 
 ## Select lines held to a half cycle in the flow
 The first flow run of the calibration logic missed setup by 0.962 ns at the slow corner (ss, -40 C, 1.76 V, with a 5% derate). The constraints held every output to the rising edge that follows its falling-edge launch, and the select lines leave the code flops through the clock gate and its tree (about 1.2 ns), the flop (0.9 ns) and two decode gates. The analog macro reads CAL_EN and CAL_FIRE while CLK is high, so those two, CAL_TRACK, BUSY and CAL_ERR keep the half-cycle requirement. A comparator's selectors and reference samplers get at least five tracking cycles after its code changes before it fires again, and CALSEL changes only as a new comparator starts its 64 cycles of tracking.
