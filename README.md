@@ -31,7 +31,7 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 A calibration decision takes N_SETTLE = 10 clock cycles, of which the replica pair tracks during the first 6. Both numbers are defined once, in benches/calibration_timing.spice.
 ## Results
 
-Every figure below except those of the model rows model_dnl, model_inl, model_sndr and model_agreement comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 7376b52, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml, with all four planted faults caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The four model rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed; they are from `signoff sim` runs of the model bench at tt, ss and ff with seeds 1 and 2, as CI runs it, on the working tree of commit 4dd3017, whose calterm deck then tied RANGE_SYNC low and held its window as fixed values where the commit makes both parameters with the same defaults. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
+Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 08df71e, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml, with all four planted faults caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The model's rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -43,8 +43,8 @@ Every figure below except those of the model rows model_dnl, model_inl, model_sn
 | trim_residual | at most 0.3 LSB | 0.122 LSB | tt, 60 seeds over the corners | extracted core | met |
 | decision_time | at most 2.0 ns | 1.987 ns | ss, from the CLK pin | extracted core | met |
 | core_decision_time | at most 2.0 ns | 1.985 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
-| model_dnl | at most 0.3 LSB | 0.261 LSB | ff, seed 2 (0.243 to 0.261 over the corners and seeds) | model | met |
-| model_inl | at most 0.4 LSB | 0.238 LSB | ff, seed 1 (0.229 to 0.238) | model | met |
+| model_dnl | at most 0.3 LSB | 0.262 LSB | ss, seed 1 (0.243 to 0.262 over the corners and seeds) | model | met |
+| model_inl | at most 0.4 LSB | 0.243 LSB | ss, seed 2 (0.233 to 0.243) | model | met |
 | model_sndr | at least 23.5 dB | 25.51 dB | ff, seed 2 (25.51 to 25.64) | model | met |
 | model_sndr_stretch | at least 24.5 dB | 25.51 dB | ff, seed 2 | model | stretch, met |
 | model_agreement | at most 0.1 LSB | 0.032 LSB | ss, seed 1 (0.001 to 0.032) | model against extracted core | met |
@@ -65,9 +65,9 @@ Every figure below except those of the model rows model_dnl, model_inl, model_sn
 | model_noise_term (own) | at most 0.01 LSB | 0.0110 LSB | tt | schematic, .noise estimate | pending |
 | flow_idle_power (own) | at most 0.05 mW | 0.218 mW | typical library | routed logic, gate-level activity | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at -0.004, -0.009 and +0.036 LSB and its gain error at +1.15, +1.46 and +1.58% in the small range at tt, ss and ff, seed 1, and at +0.071, +0.071 and +0.085 LSB and -0.04, +0.06 and +0.28% in the large range (the model in both ranges on the seed-1 model inputs of the runs of the model rows above, as `make model-ranges` runs it). The model's calibration term, the conversion threshold at code 0 less the trip point that the calibration search sees there, comes from decisions through both paths in the whole converter at comparators 1 and 15, which the model bench simulates at its own corner and seed (calterm bench, schematic with extracted core). The term was measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, outside CI), comparator 1's term lies 3.2 to 5.7 mV below the small range's, which would move the large range's offset by about -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9% over the corners (design notes, calibration term against a direct search); the key calibration_term stands in the pending list for it.
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at -0.005, -0.010 and +0.036 LSB and its gain error at +1.14, +1.44 and +1.58% in the small range at tt, ss and ff, seed 1, and at +0.070, +0.069 and +0.085 LSB and -0.06, +0.05 and +0.28% in the large range (`make model-ranges` on the seed-1 model inputs of the same run). The model's calibration term, the conversion threshold at code 0 less the trip point that the calibration search sees there, comes from decisions through both paths in the whole converter at comparators 1 and 15, which the model bench simulates at its own corner and seed (calterm bench, schematic with extracted core). The term was measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, outside CI), comparator 1's term lies 3.2 to 5.7 mV below the small range's, which would move the large range's offset by about -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9% over the corners (design notes, calibration term against a direct search); the key calibration_term stands in the pending list for it.
 
-An earlier clean-clone run, of commit 264ad04, and two later ones, of commits 279f780 and 72c66ca, read every figure the same. Its bound on the logic's idle power was a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
+The clean-clone runs of commits 264ad04, 7376b52, 279f780 and 72c66ca read every figure outside the model rows the same. Their model rows came from a calibration term superposed from node voltages (design notes, calibration term against a direct search). The run of 264ad04 bounded the logic's idle power by a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
 
 ### Run time
 
@@ -75,24 +75,24 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 
 | Bench | Runs | Longest run | Plan's ceiling |
 |---|---|---|---|
-| ramp | 6 | 42.8 min | 20 min |
-| flow | 1 | 17.0 min | 15 min |
-| model | 6 | 11.2 min | 12 min |
-| cm | 3 | 6.7 min | 2 min |
-| memory | 3 | 2.5 min | 2 min |
-| selorder | 1 | 2.3 min | 2 min |
-| track | 3 | 2.2 min | 2 min |
-| decision on the extracted core | 1 | 2.1 min | 2 min |
-| model_offset | 2 | 1.9 min | 2 min |
-| slice | 60 | 1.8 min | 1.2 min |
-| startup | 3 | 1.8 min | 2 min |
-| stress | 2 | 1.8 min | 2 min |
+| ramp | 6 | 37.8 min | 20 min |
+| model | 6 | 31.5 min | 12 min |
+| flow | 1 | 16.1 min | 15 min |
+| cm | 3 | 6.1 min | 2 min |
+| memory | 3 | 2.6 min | 2 min |
+| track | 3 | 2.3 min | 2 min |
+| selorder | 1 | 1.9 min | 2 min |
+| decision on the extracted core | 1 | 1.8 min | 2 min |
 | calpath | 8 | 1.6 min | 2 min |
-| decision | 1 | 1.6 min | 2 min |
+| model_offset | 2 | 1.5 min | 2 min |
+| decision | 1 | 1.5 min | 2 min |
+| stress | 2 | 1.4 min | 2 min |
+| slice | 60 | 1.3 min | 1.2 min |
+| startup | 3 | 1.3 min | 2 min |
 | logic | 1 | 0.4 min | 2 min |
 | model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 477 CPU-minutes in all, against the plan's 300, and the bench runs 65.0 minutes of wall time, against the aim of 30. The whole `.ci/run` took 66 minutes, within the 90-minute bound. In the run of commit 264ad04 the same benches took 496 CPU-minutes and a model run up to 12.1 minutes, just over its ceiling, in the run of commit 279f780 467 CPU-minutes, 62.8 minutes of bench wall time (64 for the whole `.ci/run`) and a model run up to 12.2 minutes, and in the run of commit 72c66ca 436 CPU-minutes, 58.8 minutes of bench wall time (60 for the whole `.ci/run`), with the model (9.0 minutes), flow (13.5) and selorder (1.8) within their ceilings and ramp (42.1), cm (5.4) and slice (1.5) over theirs. In those runs a model run spent about 8 minutes on its transistor simulations and 3 to 4 on the model, where the calibration logic costs about 27 us a cycle in Icarus. Since the model bench measures the calibration term from decisions, a model run took 29.8 minutes at ss with eight model runs at once (`signoff sim` of the working tree of commit 4dd3017), 22.6 of them in its two calterm runs, against its 12-minute ceiling; the run_time entry of the pending list carries it. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 543 CPU-minutes in all, against the plan's 300, and the bench runs 72.6 minutes of wall time, against the aim of 30. The whole `.ci/run` took 73 minutes, within the 90-minute bound. A model run now spends about 23 minutes in its two calterm runs, which measure the calibration term from decisions, about 4 in its other transistor simulations and 3 to 4 in the model, where the calibration logic costs about 27 us a cycle in Icarus; with eight model runs at ss at once it took 29.8 minutes (`signoff sim` of the working tree of commit 4dd3017), against its 12-minute ceiling, and the run_time entry of the pending list carries it. Before the model bench measured the term, the runs of commits 7376b52, 279f780 and 72c66ca took 477, 467 and 436 CPU-minutes and 65.0, 62.8 and 58.8 minutes of bench wall time (66, 64 and 60 for the whole `.ci/run`), with a model run at 11.2, 12.2 and 9.0 minutes. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 

@@ -65,7 +65,7 @@ The logic launches CAL_EN, CAL_TRACK, CAL_FIRE, CALSEL and the select lines from
 
 ## Results
 
-Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 7376b52 (`make test`, which runs `signoff run` on signoff/gazflash.toml and signoff/core.toml). Converter rows simulate comparators 14 and 15 with their selectors, samplers and ladder units from the extraction of the drawn core and the rest from the schematic. Model rows come from the real-number model, with every input simulated on transistors at the same corner and seed, in `signoff sim` runs of the model bench at tt, ss and ff with seeds 1 and 2, as CI runs it, on the working tree of commit 4dd3017 (its calterm deck then tied RANGE_SYNC low and held its window as fixed values, where the commit makes both parameters with the same defaults). The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistance and capacitance) and ff (1.89 V, 85 C, low resistance and capacitance).
+Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 08df71e (`make test`, which runs `signoff run` on signoff/gazflash.toml and signoff/core.toml). Converter rows simulate comparators 14 and 15 with their selectors, samplers and ladder units from the extraction of the drawn core and the rest from the schematic. Model rows come from the real-number model, with every input simulated on transistors at the same corner and seed. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistance and capacitance) and ff (1.89 V, 85 C, low resistance and capacitance).
 
 ### Converter on transistors
 
@@ -88,18 +88,18 @@ Unless a row says otherwise, every figure comes from the clean-clone CI run of c
 
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
-| DNL, 95th percentile of the largest over 200 draws | small range, against the end-point step, every corner and seed | 0.243 to 0.261 LSB | 0.3 LSB |
-| INL, 95th percentile of the largest over 200 draws | small range, against the end-point line | 0.229 to 0.238 LSB | 0.4 LSB |
+| DNL, 95th percentile of the largest over 200 draws | small range, against the end-point step, every corner and seed | 0.243 to 0.262 LSB | 0.3 LSB |
+| INL, 95th percentile of the largest over 200 draws | small range, against the end-point line | 0.233 to 0.243 LSB | 0.4 LSB |
 | SNDR, lowest of 200 draws | small range, 97.07 MHz coherent tone, 0.99 of full scale | 25.51 to 25.64 dB | 23.5 dB |
 | Agreement with the extracted slice | comparators 14 and 15, at the code that the slice's first flip keeps | 0.001 to 0.032 LSB | 0.1 LSB |
-| Offset after calibration, small range | mean of 200 draws, seed 1, tt, ss and ff | -0.004, -0.009 and +0.036 LSB | stated |
-| Gain error after calibration, small range | the same | +1.15, +1.46 and +1.58% | stated |
-| Offset after calibration, large range | mean of 200 draws, seed 1, tt, ss and ff, with the small range's calibration term (the model run in both ranges that `make model-ranges` makes, on the model inputs of the same runs) | +0.071, +0.071 and +0.085 LSB | stated |
-| Gain error after calibration, large range | the same | -0.04, +0.06 and +0.28% | stated |
+| Offset after calibration, small range | mean of 200 draws, seed 1, tt, ss and ff | -0.005, -0.010 and +0.036 LSB | stated |
+| Gain error after calibration, small range | the same | +1.14, +1.44 and +1.58% | stated |
+| Offset after calibration, large range | mean of 200 draws, seed 1, tt, ss and ff, with the small range's calibration term (`make model-ranges` on the model inputs of the same run) | +0.070, +0.069 and +0.085 LSB | stated |
+| Gain error after calibration, large range | the same | -0.06, +0.05 and +0.28% | stated |
 | Per-decision noise | estimate from .noise and the sampled kT/C, every corner | 0.71 to 1.03 mV | |
 | Trim codes kept | 1200 draws of 15 comparators over the corners | no end code | |
 
-The offset and gain error after calibration come from the calibration term and from the first flip, which leaves each threshold between 0 and one trim step above its tap. The term is the conversion threshold less the trip point that the calibration search sees through the replica path, both at code 0. The model bench measures it from decisions in the whole converter at comparators 1 and 15 at its own corner and seed (calterm bench, schematic with extracted core), and takes it as linear across the comparators; with mismatch it reads -6.8 to -8.8 mV at comparator 1 and -0.5 to +2.1 mV at comparator 15 over the corners and seeds of these runs. It is measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, schematic with extracted core, outside CI), comparator 1's term lies 5.1, 5.7 and 3.2 mV below the small range's at tt, ss and ff, and comparator 15's 0.0 mV below, 2.3 mV above and 0.4 mV below it. Taken as linear across the comparators, that would move the large range's offset by -0.041, -0.027 and -0.029 LSB and its gain error by +0.58, +0.91 and +0.31% at tt, ss and ff, so expect about +0.03, +0.04 and +0.06 LSB and +0.5, +1.0 and +0.6% in the large range (model figures corrected by those shifts, an estimate).
+The offset and gain error after calibration come from the calibration term and from the first flip, which leaves each threshold between 0 and one trim step above its tap. The term is the conversion threshold less the trip point that the calibration search sees through the replica path, both at code 0. The model bench measures it from decisions in the whole converter at comparators 1 and 15 at its own corner and seed (calterm bench, schematic with extracted core), and takes it as linear across the comparators; with mismatch it reads -6.8 to -8.8 mV at comparator 1 and -0.6 to +2.1 mV at comparator 15 over the corners and seeds of these runs. It is measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, schematic with extracted core, outside CI), comparator 1's term lies 5.1, 5.7 and 3.2 mV below the small range's at tt, ss and ff, and comparator 15's 0.0 mV below, 2.3 mV above and 0.4 mV below it. Taken as linear across the comparators, that would move the large range's offset by -0.041, -0.027 and -0.029 LSB and its gain error by +0.58, +0.91 and +0.31% at tt, ss and ff, so expect about +0.03, +0.04 and +0.06 LSB and +0.5, +1.0 and +0.6% in the large range (model figures corrected by those shifts, an estimate that also carries the term's numerical scatter of about 0.4 mV).
 
 ### Input common mode
 
@@ -138,15 +138,15 @@ The ramp transfer at tt in both ranges, 256 clocks from 50 ohm at nominal trim (
 
 ![DNL and INL after calibration](model_dnl_inl.png)
 
-DNL and INL after calibration over 200 draws at ss, seed 1 (model, the same runs).
+DNL and INL after calibration over 200 draws at ss, seed 1 (model, clean-clone CI run of commit 08df71e, as are the next two plots).
 
 ![Spectrum](model_spectrum.png)
 
-The spectrum of the draw with the lowest SNDR at ss, seed 1 (model, the same runs).
+The spectrum of the draw with the lowest SNDR at ss, seed 1 (model).
 
 ![Offsets before and after calibration](model_offsets.png)
 
-Comparator offsets before calibration and threshold errors after it, 200 draws at ss, seed 1 (model, the same runs). The errors after calibration include the first flip's quantisation and the calibration term, so they are not centred on zero.
+Comparator offsets before calibration and threshold errors after it, 200 draws at ss, seed 1 (model). The errors after calibration include the first flip's quantisation and the calibration term, so they are not centred on zero.
 
 ## Layout
 

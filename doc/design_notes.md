@@ -166,7 +166,9 @@ Without mismatch the reworked bench reads (signoff sim of the working tree of co
 | ff, 1 | +0.69 mV | +7.28 mV (0.35 mV) | -6.59 mV | -6.57 mV |
 | ff, 15 | +1.19 mV | -0.50 mV (0.31 mV) | +1.69 mV | +1.31 mV |
 
-Each term lies within 0.4 mV of the earlier run and inside the range that the direct search allows at its three points, so the first-flip rule keeps code 0 there. With mismatch, the model bench's terms at ss over eight seeds lie from -8.78 to -7.13 mV at comparator 1 and from -0.72 to +0.31 mV at comparator 15 (signoff sim of the working tree of commit 4dd3017, build/model_ss8). At ss, seed 1, the model's calibrated offset and gain error in the small range move from +0.114 LSB and +2.08% with the superposed term to -0.009 LSB and +1.46%, against the estimate of about +0.02 LSB and +1.6% that the differences gave.
+Each term lies within 0.4 mV of the earlier run and inside the range that the direct search allows at its three points, so the first-flip rule keeps code 0 there. With mismatch, the model bench's terms at ss over eight seeds lie from -8.78 to -7.13 mV at comparator 1 and from -0.72 to +0.31 mV at comparator 15 (signoff sim of the working tree of commit 4dd3017, build/model_ss8). At ss, seed 1, the model's calibrated offset and gain error in the small range move from +0.114 LSB and +2.08% with the superposed term to -0.010 LSB and +1.44% (clean-clone CI run of commit 08df71e), against the estimate of about +0.02 LSB and +1.6% that the differences gave.
+
+The calibration search at 3e-4 is good to about 0.4 mV. The CI run of commit 08df71e simulates the same circuit as the runs of 4dd3017's working tree, but with RANGE_SYNC held by a 0 V source instead of ground and the window as parameters. Its terms differ from theirs by up to 0.39 mV (comparator 15 at ss, seed 2), 0.28 mV (comparator 1 at tt, seed 2) and 0.10 mV or less elsewhere, because the timestep path changes. Near a trim-step boundary, such a difference moves a few first flips by a code, and it moved the model's DNL at ss, seed 1 from 0.256 to 0.262 LSB.
 
 The cost is run time. A calterm run takes about 11 minutes at ss with eight runs at once, and a model run took 29.8 minutes against its 12-minute ceiling (eight model runs at ss at once, of which 22.6 minutes in the two calterm runs and 4.2 in the other transistor simulations). That stands in the run_time entry of the pending list. The model bench measures the term in the small range only, and the model applies it in the large range too. In the large range without mismatch, with the window at 6 mV above the conversion threshold and 16 mV each way (`make calterm-large` on the working tree of commit 4dd3017, build/calterm_large), the terms read -11.91 and -0.25 mV at comparators 1 and 15 at tt, -13.80 and +1.60 mV at ss and -9.74 and +1.27 mV at ff, brackets 0.45 to 0.56 mV. Comparator 1's term is thus 3.2 to 5.7 mV lower than in the small range, which would move the large range's calibrated offset by -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9%; the datasheet states those shifts, and the key calibration_term stays in the pending list for the large range.
 
