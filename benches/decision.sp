@@ -1,11 +1,12 @@
-gazflash decision time of comparator 15 at 7.8 mV overdrive
+gazflash decision time of comparators 14 and 15 at 7.8 mV overdrive
 .include ../cells/tap_selector.spice
 .include ../cells/cal_mux.spice
 .include ../cells/core.spice
 .include ../cells/gazflash_analog.spice
 .include preset_nominal.spice
 .csparam vcm=1.0
-.csparam window=0.064
+.csparam window=0.032
+.csparam window14=0.016
 .csparam overdrive=0.0078
 .csparam stop=7.6e-9
 
@@ -16,12 +17,15 @@ Rrefp refp_src refp 5
 Vrefn refn_src 0 0.7421875
 Rrefn refn_src refn 5
 
-* clock from 50 ohm, judged edge at 5.2 ns
+* clock through the kit's largest clock buffer, judged edge at 5.2 ns
+* An ideal edge at the pin hid about 30 ps of the decision time at ss, so CLK comes from a
+* standard-cell driver as it will in use.
 Vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
-Rclk clk_src clk 50
+Rclk clk_src clk_in 50
+XCB clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16
 
 * input from 50 ohm
-* The step sources hold the first sample 1 LSB lower, so D14 starts low and the
+* The step sources hold the first sample 1 LSB lower, so the timed bit starts low and the
 * judged edge sees a 1 LSB input step, as in conversion.
 Vinp vinp_dc 0 1.0
 Vinn vinn_dc 0 1.0
@@ -70,96 +74,126 @@ CW14 d14 0 20f
 .control
 set num_threads=1
 set failed = 0
+set unit = "_ns"
 
-* nominal threshold of comparator 15 from this run's taps
+* nominal thresholds of comparators 15 and 14 from this run's taps
 op
 setplot const
-let nominal = op1.v(xdut.xana.tp28) - op1.v(xdut.xana.tn28)
+let nominal14 = op1.v(xdut.xana.tp28) - op1.v(xdut.xana.tn28)
+let nominal13 = op1.v(xdut.xana.tp24) - op1.v(xdut.xana.tn24)
 destroy all
-save clk d14 vdd
+let time_worst = 0
+let phi_c_delay = -1
 
-* bisect the trip point of comparator 15
-* Eight steps leave a 0.5 mV bracket, so the timed overdrive is within 0.25 mV of 7.8 mV.
-let lo = nominal - window
-let hi = nominal + window
-repeat 8
-  let mid = (lo + hi) / 2
-  let vp = vcm + mid / 2
-  let vn = vcm - mid / 2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
-  tran 100p $&stop
-  let last = length(time) - 1
-  set above = 0
-  set ran = 0
-  if time[last] > stop * 0.999
-    set ran = 1
-    if v(d14)[last] > v(vdd)[last] / 2
-      set above = 1
+* D14 is comparator 15's bit and D13 comparator 14's
+foreach bit 14 13
+  save clk d$bit vdd xdut.xana.phi_c
+  * Comparator 14 is searched about comparator 15's offset, which it shares without mismatch.
+  if $bit = 14
+    let centre = nominal14
+    let span = window
+    let steps = 7
+  else
+    let centre = nominal13 + trip - nominal14
+    let span = window14
+    let steps = 6
+  end
+
+  * bisect the comparator's trip point
+  * Both searches end on a 0.5 mV bracket, so the timed overdrive is within 0.25 mV of 7.8 mV.
+  let lo = centre - span
+  let hi = centre + span
+  let step = 0
+  while step < steps
+    let step = step + 1
+    let mid = (lo + hi) / 2
+    let vp = vcm + mid / 2
+    let vn = vcm - mid / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    tran 100p $&stop
+    let last = length(time) - 1
+    set above = 0
+    set ran = 0
+    if time[last] > stop * 0.999
+      set ran = 1
+      if v(d$bit)[last] > v(vdd)[last] / 2
+        set above = 1
+      end
+    end
+    destroy all
+    if $ran = 0
+      echo "decision: transient stopped early"
+      let count = $failed + 1
+      set failed = "$&count"
+    end
+    if $above = 1
+      let hi = mid
+    else
+      let lo = mid
     end
   end
-  destroy all
-  if $ran = 0
-    echo "decision: transient stopped early"
+  if hi >= centre + span * 0.999
+    echo "decision: D$bit trip point above the search window"
     let count = $failed + 1
     set failed = "$&count"
   end
-  if $above = 1
-    let hi = mid
-  else
-    let lo = mid
+  if lo <= centre - span * 0.999
+    echo "decision: D$bit trip point below the search window"
+    let count = $failed + 1
+    set failed = "$&count"
   end
-end
-if hi >= nominal + window * 0.999
-  echo "decision: trip point above the search window"
-  let count = $failed + 1
-  set failed = "$&count"
-end
-if lo <= nominal - window * 0.999
-  echo "decision: trip point below the search window"
-  let count = $failed + 1
-  set failed = "$&count"
-end
-let trip = (lo + hi) / 2
+  let trip = (lo + hi) / 2
 
-* time the decision at the overdrive above the trip point
-let probe = trip + overdrive
-let vp = vcm + probe / 2
-let vn = vcm - probe / 2
-alter vinp dc = $&vp
-alter vinn dc = $&vn
-tran 10p $&stop
-let half = v(vdd)[0] / 2
-let d14_before = -1
-let clk_edge = -1
-let d14_edge = -1
-meas tran d14_before find v(d14) at=5.2e-9
-meas tran clk_edge when v(clk)=$&half rise=2
-meas tran d14_edge when v(d14)=$&half rise=1 td=5.2e-9
-if d14_before > half
-  echo "decision: D14 was not low before the judged edge"
-  let count = $failed + 1
-  set failed = "$&count"
-end
-if d14_before < -0.5 or clk_edge < 0
-  echo "decision: a measure of the timed run failed"
-  let count = $failed + 1
-  set failed = "$&count"
+  * time the decision at the overdrive above the trip point
+  let probe = trip + overdrive
+  let vp = vcm + probe / 2
+  let vn = vcm - probe / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 10p $&stop
+  let half = v(vdd)[0] / 2
+  let d_before = -1
+  let clk_edge = -1
+  let phi_c_edge = -1
+  let d_edge = -1
+  meas tran d_before find v(d$bit) at=5.2e-9
+  meas tran clk_edge when v(clk)=$&half rise=2
+  meas tran phi_c_edge when v(xdut.xana.phi_c)=$&half rise=2
+  meas tran d_edge when v(d$bit)=$&half rise=1 td=5.2e-9
+  if d_before > half
+    echo "decision: D$bit was not low before the judged edge"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  if d_before < -0.5 or clk_edge < 0 or phi_c_edge < 0
+    echo "decision: a measure of the timed run of D$bit failed"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+
+  * A comparator that has not decided by the end of the timed run gets the run's length from the
+  * edge as its time, a lower bound that is above the 2 ns row.
+  if d_edge < 0
+    echo "decision: D$bit did not rise by the end of the timed run, so the time printed is a lower bound"
+    let d_edge = stop
+  end
+  let time_bit = 1e9 * (d_edge - clk_edge)
+  let phi_c_delay = 1e9 * (phi_c_edge - clk_edge)
+  if time_bit > time_worst
+    let time_worst = time_bit
+  end
+  let tripmv = 1000 * trip
+  let centremv = 1000 * centre
+  echo "decision: D$bit trip point $&tripmv mV, searched about $&centremv mV"
+  echo "time_d$bit$unit = $&time_bit"
+  destroy all
 end
 
-* A comparator that has not decided by the end of the timed run gets the run's length from the
-* edge as its time, a lower bound that is above the 2 ns row.
-if d14_edge < 0
-  echo "decision: D14 did not rise by the end of the timed run, so the time printed is a lower bound"
-  let d14_edge = stop
-end
-let tripmv = 1000 * trip
-let nominalmv = 1000 * nominal
-echo "decision: trip point $&tripmv mV against $&nominalmv mV nominal"
 echo "search_failures = $failed"
 if $failed = 0
-  let time_ns = 1e9 * (d14_edge - clk_edge)
-  echo "time_ns = $&time_ns"
+  echo "phi_c_ns = $&phi_c_delay"
+  echo "time_ns = $&time_worst"
 end
 .endc
 .end

@@ -109,7 +109,7 @@ class Layout:
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=mirror))
 
 
-DEVICES = ("tgn", "tgp", "n2", "quad", "latchn", "n1", "n05", "p2", "p1", "p06", "p05", "unit", "cr")
+DEVICES = ("tgn", "tgp", "n2", "quad", "latchn", "n1", "p2", "p1", "p06", "p05", "unit", "cr")
 SAMPLER_PORTS = ("IN", "OUT", "PHI", "PHIB", "VDD", "VSS")
 
 
@@ -397,13 +397,16 @@ def comparator_rows(layout, row):
             ("p05", {"g": "PHI_C", "s": "VDD", "d": "xb", "b": "VDD"}),
 
             # SR latch, output inverters and regenerative pair, mirrored about the outputs' corridor
+            # Each latch pull-up is two fingers side by side, so the row keeps its height.
+            ("p2", {"g": q, "s": "qm2", "d": qb, "b": "VDD"}),
             ("p2", {"g": q, "s": "qm2", "d": qb, "b": "VDD"}),
             ("p2", {"g": "set", "s": "VDD", "d": "qm2", "b": "VDD"}),
-            ("n1", {"g": q, "s": "VSS", "d": qb, "b": "VSS"}),
-            ("n1", {"g": "set", "s": "VSS", "d": qb, "b": "VSS"}),
+            ("p2", {"g": "set", "s": "VDD", "d": "qm2", "b": "VDD"}),
+            ("n2", {"g": q, "s": "VSS", "d": qb, "b": "VSS"}),
+            ("n2", {"g": "set", "s": "VSS", "d": qb, "b": "VSS"}),
             ("corridor", (2.0, [q, "set"])),
-            ("n05", {"g": "outn", "s": "VSS", "d": "set", "b": "VSS"}),
-            ("p1", {"g": "outn", "s": "VDD", "d": "set", "b": "VDD"}),
+            ("n1", {"g": "outn", "s": "VSS", "d": "set", "b": "VSS"}),
+            ("p2", {"g": "outn", "s": "VDD", "d": "set", "b": "VDD"}),
             ("p06", {"g": "PHI_C", "s": "VDD", "d": "outn", "b": "VDD"}),
             ("p1", {"g": "outp", "s": "VDD", "d": "outn", "b": "VDD"}),
             ("latchn", {"g": "outp", "s": "xa", "d": "outn", "b": "VSS"}),
@@ -413,12 +416,14 @@ def comparator_rows(layout, row):
             ("latchn", {"g": "outn", "s": "xb", "d": "outp", "b": "VSS"}),
             ("p1", {"g": "outn", "s": "VDD", "d": "outp", "b": "VDD"}),
             ("p06", {"g": "PHI_C", "s": "VDD", "d": "outp", "b": "VDD"}),
-            ("p1", {"g": "outp", "s": "VDD", "d": "rst", "b": "VDD"}),
-            ("n05", {"g": "outp", "s": "VSS", "d": "rst", "b": "VSS"}),
+            ("p2", {"g": "outp", "s": "VDD", "d": "rst", "b": "VDD"}),
+            ("n1", {"g": "outp", "s": "VSS", "d": "rst", "b": "VSS"}),
             ("corridor", (2.0, ["rst", qb])),
-            ("n1", {"g": "rst", "s": "VSS", "d": q, "b": "VSS"}),
-            ("n1", {"g": qb, "s": "VSS", "d": q, "b": "VSS"}),
+            ("n2", {"g": "rst", "s": "VSS", "d": q, "b": "VSS"}),
+            ("n2", {"g": qb, "s": "VSS", "d": q, "b": "VSS"}),
             ("p2", {"g": "rst", "s": "VDD", "d": "qm1", "b": "VDD"}),
+            ("p2", {"g": "rst", "s": "VDD", "d": "qm1", "b": "VDD"}),
+            ("p2", {"g": qb, "s": "qm1", "d": q, "b": "VDD"}),
             ("p2", {"g": qb, "s": "qm1", "d": q, "b": "VDD"}),
         ], k, sign, COMPARATOR_START)
 
