@@ -30,10 +30,12 @@ XMS4 xb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * output buffers
 * equal inverters load both outputs alike and hide the latch state from them
-* Wn=1 Wp=2 drive the wide latch gates within about 0.1 ns at ss
-XBN1 set outn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wn=Wp=2 puts their switching point low. Neither may turn on while both outputs hover
+* undecided near the trip point, or the latch's state is written back into the comparator
+* (0.038 LSB of memory at ss with Wn=1).
+XBN1 set outn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBP1 set outn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN2 rst outp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN2 rst outp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBP2 rst outp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SR latch

@@ -109,7 +109,7 @@ class Layout:
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=mirror))
 
 
-DEVICES = ("tgn", "tgp", "n2", "quad", "latchn", "n1", "p2", "p1", "p06", "p05", "unit", "cr")
+DEVICES = ("tgn", "tgp", "n2", "quad", "latchn", "p2", "p1", "p06", "p05", "unit", "cr")
 SAMPLER_PORTS = ("IN", "OUT", "PHI", "PHIB", "VDD", "VSS")
 
 
@@ -405,7 +405,7 @@ def comparator_rows(layout, row):
             ("n2", {"g": q, "s": "VSS", "d": qb, "b": "VSS"}),
             ("n2", {"g": "set", "s": "VSS", "d": qb, "b": "VSS"}),
             ("corridor", (2.0, [q, "set"])),
-            ("n1", {"g": "outn", "s": "VSS", "d": "set", "b": "VSS"}),
+            ("n2", {"g": "outn", "s": "VSS", "d": "set", "b": "VSS"}),
             ("p2", {"g": "outn", "s": "VDD", "d": "set", "b": "VDD"}),
             ("p06", {"g": "PHI_C", "s": "VDD", "d": "outn", "b": "VDD"}),
             ("p1", {"g": "outp", "s": "VDD", "d": "outn", "b": "VDD"}),
@@ -417,7 +417,7 @@ def comparator_rows(layout, row):
             ("p1", {"g": "outn", "s": "VDD", "d": "outp", "b": "VDD"}),
             ("p06", {"g": "PHI_C", "s": "VDD", "d": "outp", "b": "VDD"}),
             ("p2", {"g": "outp", "s": "VDD", "d": "rst", "b": "VDD"}),
-            ("n1", {"g": "outp", "s": "VSS", "d": "rst", "b": "VSS"}),
+            ("n2", {"g": "outp", "s": "VSS", "d": "rst", "b": "VSS"}),
             ("corridor", (2.0, ["rst", qb])),
             ("n2", {"g": "rst", "s": "VSS", "d": q, "b": "VSS"}),
             ("n2", {"g": qb, "s": "VSS", "d": q, "b": "VSS"}),

@@ -69,7 +69,6 @@ if {$found == 0} {
 emit n2 sky130_fd_pr__nfet_01v8 [dict merge $mos {w 2 l 0.15}]
 emit quad sky130_fd_pr__nfet_01v8 [dict merge $mos {w 2 l 0.75}]
 emit latchn sky130_fd_pr__nfet_01v8 [dict merge $mos {w 2 l 0.3}]
-emit n1 sky130_fd_pr__nfet_01v8 [dict merge $mos {w 1 l 0.15}]
 emit p2 sky130_fd_pr__pfet_01v8 [dict merge $mos {w 2 l 0.15}]
 emit p1 sky130_fd_pr__pfet_01v8 [dict merge $mos {w 1 l 0.15}]
 emit p06 sky130_fd_pr__pfet_01v8 [dict merge $mos {w 0.6 l 0.15}]

@@ -141,7 +141,8 @@ def main():
     print("Reset and SR latch")
     fo4 = {corner: rows[0]["fo4_ps"] for corner, rows in delays.items()}
     print(f"  output reset pfet W=0.6, drain-node reset W=0.5: reset has 2.5 ns, FO4 at ss {fo4['ss']:.0f} ps")
-    print("  buffer inverters Wn=1 Wp=2: equal loads on both outputs, each drives 6 um of latch gates")
+    print("  buffer inverters Wn=2 Wp=2: equal loads on both outputs, each drives 6 um of latch gates, and a low "
+          "switching point keeps them off while the outputs hover undecided")
     print("  NOR latch, pull-down W=2, series pull-up W=4 in two fingers: the series pull-up charges the D load "
           f"(inv_2 and 20 fF) in a few FO4 at ss, and sets the rising decision")
     return 0
