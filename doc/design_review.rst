@@ -186,8 +186,8 @@ again (R5-1 to R5-7). The status column says what CI runs today.
    * - R5-6
      - The decision row is met by 13 ps at ss on the extraction.
      - moderate
-     - The comparator, clock_gen and the core are left as they are.
-     - decision_time and core_decision_time (run in CI)
+     - Wider SR latch and set/rst inverters; the bench times both drawn comparators behind sky130_fd_sc_hd__clkbuf_16 and reads 1.898 ns.
+     - decision_time, core_decision_time, memory (run in CI)
    * - R5-7
      - BUSY lasts longer than the search, up to 17,526 cycles.
      - moderate

@@ -31,43 +31,42 @@ Comparator k compares VINP - VINN with REFP_k - REFN_k = T(4(k-8)+c) - T(-4(k-8)
 A calibration decision takes N_SETTLE = 10 clock cycles, of which the replica pair tracks during the first 6. Both numbers are defined once, in benches/calibration_timing.spice.
 ## Results
 
-Every figure below comes from the run of `.ci/run` (which runs `make test`) on a clean clone of commit 08df71e, where `signoff run` ended SIGNOFF OPEN on signoff/gazflash.toml and SIGNOFF PASS on signoff/core.toml, with all four planted faults caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The model's rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
+Every figure below comes from a signoff run on a clean clone of commit ffb2d5f (`make setup netlists layout`, then `signoff run` on signoff/gazflash.toml and signoff/core.toml and `tools/bench_times.py`, as `make test` runs them). signoff/core.toml ended SIGNOFF PASS. signoff/gazflash.toml ended SIGNOFF FAIL for one reason alone: calpath_difference, met in that run, still stood in the pending list, which no longer holds it; every other failed row is in the list, and all four planted faults were caught. Comparators 14 and 15 with their selectors, samplers and ladder units are simulated from the extraction of the drawn core (extracted), and the rest of the converter from its schematic, so every converter row below mixes both. The model's rows come from the real-number model, whose inputs its own bench simulates on those same netlists at each corner and seed. Rows marked pending stand in `signoff/pending` with their reasons. doc/datasheet.md collects the figures for a user of the IP.
 
 | Row | Limit | Value | Where | Source | Status |
 |---|---|---|---|---|---|
 | ramp_missing_codes, ramp_reversals | 0 | 0 | every corner, both ranges | schematic with extracted core | met |
-| power | at most 3 mW | 2.099 mW | tt, large range (2.015 mW small) | schematic with extracted core | met |
+| power | at most 3 mW | 2.195 mW | tt, large range (2.113 mW small) | schematic with extracted core | met |
 | bootstrap_startup | at most 4 cycles | 2 cycles | every corner | schematic | met |
-| offset_sigma | at most 8 mV | 4.46 mV | ff, 20 seeds (4.41 to 4.46 over the corners) | extracted core | met |
-| offset_sigma_stretch | at most 5 mV | 4.46 mV | ff, 20 seeds | extracted core | stretch, met |
-| trim_residual | at most 0.3 LSB | 0.122 LSB | tt, 60 seeds over the corners | extracted core | met |
-| decision_time | at most 2.0 ns | 1.987 ns | ss, from the CLK pin | extracted core | met |
-| core_decision_time | at most 2.0 ns | 1.985 ns | ss, from the CLK pin (signoff/core.toml) | extracted core | met |
-| model_dnl | at most 0.3 LSB | 0.262 LSB | ss, seed 1 (0.243 to 0.262 over the corners and seeds) | model | met |
-| model_inl | at most 0.4 LSB | 0.243 LSB | ss, seed 2 (0.233 to 0.243) | model | met |
-| model_sndr | at least 23.5 dB | 25.51 dB | ff, seed 2 (25.51 to 25.64) | model | met |
-| model_sndr_stretch | at least 24.5 dB | 25.51 dB | ff, seed 2 | model | stretch, met |
-| model_agreement | at most 0.1 LSB | 0.032 LSB | ss, seed 1 (0.001 to 0.032) | model against extracted core | met |
+| offset_sigma | at most 8 mV | 6.01 mV | comparator 15, ff, 20 seeds (5.84 to 6.01 over the corners; comparator 14, which the row does not read, 5.15 to 5.72) | extracted core | met |
+| offset_sigma_stretch | at most 5 mV | 6.01 mV | comparator 15, ff, 20 seeds (comparator 14 5.15 to 5.72) | extracted core | stretch, not met (pending list) |
+| trim_residual | at most 0.3 LSB | 0.122 LSB | ff, 60 seeds over the corners | extracted core | met |
+| decision_time | at most 2.0 ns | 1.893 ns | ss, from the CLK pin, slower of comparators 14 and 15 (14), CLK from a sky130_fd_sc_hd__clkbuf_16, each D loaded by one sky130_fd_sc_hd__inv_2 input and 20 fF | extracted core | met |
+| core_decision_time | at most 2.0 ns | 1.898 ns | the same, signoff/core.toml | extracted core | met |
+| model_dnl | at most 0.3 LSB | 0.268 LSB | tt, seed 2 (0.248 to 0.268 over the corners and seeds) | model | met |
+| model_inl | at most 0.4 LSB | 0.246 LSB | tt, seed 2 (0.225 to 0.246) | model | met |
+| model_sndr | at least 23.5 dB | 25.47 dB | tt, seed 2 (25.47 to 25.63) | model | met |
+| model_sndr_stretch | at least 24.5 dB | 25.47 dB | tt, seed 2 | model | stretch, met |
+| model_agreement | at most 0.1 LSB | 0.012 LSB | tt and ff, seed 1 (0.000 to 0.012) | model against extracted core | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL with the model | met |
 | flow_violations | 0 | 0 | routed | OpenROAD flow, sky130_fd_sc_hd | met |
 | flow_setup_slack, flow_hold_slack | at least 0 | +0.061 and +0.108 ns | slow and fast corners, 5% derate | OpenROAD flow | met |
 | threshold_error (own) | at most 0.25 LSB | 0.25 LSB | ff, large range (0.0625 to 0.25) | schematic with extracted core | met |
-| memory (own) | at most 0.03 LSB | 0.006 LSB | tt, ss and ff | extracted core | met |
-| stress_device_voltage (own) | at most 1.95 V | 1.938 V | ff | schematic | met |
-| stress_device_voltage_cold (own) | at most 1.95 V | 1.946 V | ff, -40 C | schematic | met |
-| track_error (own) | at most 0.05 LSB | 0.0136 LSB | ss (0.0084 to 0.0136) | schematic | met |
-| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.013 LSB | ff, 85 C, 1.71 V, comparator 15 | schematic with extracted core | met |
-| model_offset_sigma (own) | at most 8 mV | 5.75 mV | tt, seed 1 (3.75 and 5.75) | schematic, ten comparator instances | met |
-| rtl_code_span, rtl_code_order (own) | 9 to 11 steps, 0 | 9.84 steps, 0 | tt, select lines from the RTL | schematic with extracted core | met |
-| cm_sensitivity (own) | at most 0.05 mV/mV | 1.12 mV/mV | ss (0.68 to 1.12) | schematic with extracted core | pending |
-| calpath_difference (own) | at most 0.05 LSB | 0.054 LSB | ss, comparator 1 (0.00006 to 0.054) | schematic with extracted core | pending |
-| calpath_common_mode (own) | at most 1.3 mV | 7.64 mV | ff, comparator 1 (2.12 to 7.64) | schematic with extracted core | pending |
-| model_noise_term (own) | at most 0.01 LSB | 0.0110 LSB | tt | schematic, .noise estimate | pending |
+| memory (own) | at most 0.03 LSB | 0.014 LSB | ff (0.006 to 0.014) | extracted core | met |
+| stress_device_voltage (own) | at most 1.95 V | 1.938 V | sampling switches alone, ff | schematic | met |
+| stress_device_voltage_cold (own) | at most 1.95 V | 1.946 V | sampling switches alone, ff, -40 C | schematic | met |
+| track_error (own) | at most 0.05 LSB | 0.0134 LSB | ss (0.0084 to 0.0134) | schematic | met |
+| calpath_difference_hot_low (own) | at most 0.05 LSB | 0.010 LSB | ff, 85 C, 1.71 V, comparator 15 | schematic with extracted core | met |
+| model_offset_sigma (own) | at most 8 mV | 5.85 mV | tt, seed 1 (3.82 and 5.85) | schematic, ten comparator instances | met |
+| rtl_code_span, rtl_code_order (own) | 9 to 11 steps, 0 | 9.76 steps, 0 | tt, select lines from the RTL | schematic with extracted core | met |
+| cm_sensitivity (own) | at most 0.05 mV/mV | 1.09 mV/mV | ss (0.66 to 1.09) | schematic with extracted core | pending |
+| calpath_difference (own) | at most 0.05 LSB | 0.049 LSB | tt, comparator 1 (0.002 to 0.049) | schematic with extracted core | met |
+| calpath_common_mode (own) | at most 1.3 mV | 7.49 mV | ff, comparator 1 (3.02 to 7.49) | schematic with extracted core | pending |
+| model_noise_term (own) | at most 0.01 LSB | 0.0105 LSB | tt | schematic, .noise estimate | pending |
 | flow_idle_power (own) | at most 0.05 mW | 0.218 mW | typical library | routed logic, gate-level activity | pending |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at -0.005, -0.010 and +0.036 LSB and its gain error at +1.14, +1.44 and +1.58% in the small range at tt, ss and ff, seed 1, and at +0.070, +0.069 and +0.085 LSB and -0.06, +0.05 and +0.28% in the large range (`make model-ranges` on the seed-1 model inputs of the same run). The model's calibration term, the conversion threshold at code 0 less the trip point that the calibration search sees there, comes from decisions through both paths in the whole converter at comparators 1 and 15, which the model bench simulates at its own corner and seed (calterm bench, schematic with extracted core). The term was measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, outside CI), comparator 1's term lies 3.2 to 5.7 mV below the small range's, which would move the large range's offset by about -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9% over the corners (design notes, calibration term against a direct search); the key calibration_term stands in the pending list for it.
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its extraction matches its schematic in netgen. After calibration the model puts the converter's offset at -0.003, -0.022 and +0.027 LSB and its gain error at +1.07, +1.46 and +1.18% in the small range at tt, ss and ff, seed 1, and at +0.069, +0.060 and +0.085 LSB and -0.02, +0.12 and +0.01% in the large range (`make model-ranges` on the seed-1 model inputs of the same run). The model's calibration term, the conversion threshold at code 0 less the trip point that the calibration search sees there, comes from decisions through both paths in the whole converter at comparators 1 and 15, which the model bench simulates at its own corner and seed (calterm bench, schematic with extracted core). The term was measured in the small range only, and the large range uses it too. Measured without mismatch in both ranges (`make calterm` and `make calterm-large` on commit ffb2d5f, outside CI), comparator 1's term lies 2.6 to 5.7 mV below the small range's, which would move the large range's offset by about -0.03 to -0.04 LSB and its gain error by +0.2 to +0.9% over the corners (design notes, calibration term against a direct search); the key calibration_term stands in the pending list for it.
 
-The clean-clone runs of commits 264ad04, 7376b52, 279f780 and 72c66ca read every figure outside the model rows the same. Their model rows came from a calibration term superposed from node voltages (design notes, calibration term against a direct search). The run of 264ad04 bounded the logic's idle power by a signoff goal, which cannot read a bench's own figure, so that check could not run, and the bound is now the own row flow_idle_power.
 
 ### Run time
 
@@ -75,30 +74,30 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 
 | Bench | Runs | Longest run | Plan's ceiling |
 |---|---|---|---|
-| ramp | 6 | 37.8 min | 20 min |
-| model | 6 | 31.5 min | 12 min |
-| flow | 1 | 16.1 min | 15 min |
-| cm | 3 | 6.1 min | 2 min |
-| memory | 3 | 2.6 min | 2 min |
-| track | 3 | 2.3 min | 2 min |
-| selorder | 1 | 1.9 min | 2 min |
-| decision on the extracted core | 1 | 1.8 min | 2 min |
-| calpath | 8 | 1.6 min | 2 min |
-| model_offset | 2 | 1.5 min | 2 min |
-| decision | 1 | 1.5 min | 2 min |
-| stress | 2 | 1.4 min | 2 min |
-| slice | 60 | 1.3 min | 1.2 min |
-| startup | 3 | 1.3 min | 2 min |
-| logic | 1 | 0.4 min | 2 min |
+| ramp | 6 | 17.6 min | 20 min |
+| model | 6 | 12.6 min | 12 min |
+| flow | 1 | 6.1 min | 15 min |
+| cm | 3 | 1.8 min | 2 min |
+| decision on the extracted core | 1 | 1.4 min | 2 min |
+| decision | 1 | 1.1 min | 2 min |
+| memory | 3 | 0.7 min | 2 min |
+| model_offset | 2 | 0.7 min | 2 min |
+| slice | 60 | 0.7 min | 1.2 min |
+| calpath | 8 | 0.6 min | 2 min |
+| selorder | 1 | 0.6 min | 2 min |
+| track | 3 | 0.6 min | 2 min |
+| startup | 3 | 0.5 min | 2 min |
+| stress | 2 | 0.4 min | 2 min |
+| logic | 1 | 0.2 min | 2 min |
 | model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 543 CPU-minutes in all, against the plan's 300, and the bench runs 72.6 minutes of wall time, against the aim of 30. The whole `.ci/run` took 73 minutes, within the 90-minute bound. A model run now spends about 23 minutes in its two calterm runs, which measure the calibration term from decisions, about 4 in its other transistor simulations and 3 to 4 in the model, where the calibration logic costs about 27 us a cycle in Icarus; with eight model runs at ss at once it took 29.8 minutes (`signoff sim` of the working tree of commit 4dd3017), against its 12-minute ceiling, and the run_time entry of the pending list carries it. Before the model bench measured the term, the runs of commits 7376b52, 279f780 and 72c66ca took 477, 467 and 436 CPU-minutes and 65.0, 62.8 and 58.8 minutes of bench wall time (66, 64 and 60 for the whole `.ci/run`), with a model run at 11.2, 12.2 and 9.0 minutes. A 16-clock ramp at tt takes 170 s alone on one thread, so the six ramp runs alone need more than the budget leaves them. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 221.2 CPU-minutes in all, against the plan's 300, and the bench runs 31.0 minutes of wall time, against the aim of 30. A model run spends about 9 minutes in its two calterm runs, which measure the calibration term from decisions, about 1.5 in its other transistor simulations and 2 to 3 in the model, where the calibration logic costs about 27 us a cycle in Icarus; it is over its 12-minute ceiling, and the run_time entry of the pending list carries it. The clean-clone CI run of commit 08df71e took 542.9 CPU-minutes on the same benches apart from the decision deck, with a ramp run at 37.8 minutes and a model run at 31.5, so this machine's speed has differed by about two between runs, and at the slower speed the ramp and model runs are well over their ceilings. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The core (cells/core.spice) holds comparators 14 and 15 with their four tap selectors, their four reference samplers and the 28 ladder units between T±19 and T±33. The top and every bench instantiate it, and the ladder cell leaves its units out, so one netlist serves the schematic and the extracted view. `make layout` draws it into build/layout/core.gds: Magic's own sky130 generators write each device (layout/devices.tcl, with the sizes read from the cells' netlists), and layout/core.py places them at hand-written coordinates with gdstk. Each input quad is a common centroid (ABCD TT DCBA, each device split in two), each ladder string and each CR pair has dummies at its ends, and slice 14 is the mirror image of slice 15 about the vertical axis. Beyond its quad each comparator is its own mirror image about the corridor of its output spines, with the reset side's devices drawn mirrored. Wires are straight trunks on fixed layers. Interleaved halves of a pair lie mirrored about a middle track (the tail, or PHI_C), halves that stand apart share one track, and each reference spine runs between a shield spine of each hold net, the nearer one spaced to balance what the comparator's channel couples to it, so that a differential step of the hold nodes does not reach the reference. CR is drawn 25 fF smaller than CH/15 for its wiring, and the converter carries that estimate on the reference nets outside the core. The script packs trunks onto tracks by their spans and searches the corridors between devices for the spines, with no maze routing. The core measures 213.1 x 136.0 um.
+The core (cells/core.spice) holds comparators 14 and 15 with their four tap selectors, their four reference samplers and the 28 ladder units between T±19 and T±33. The top and every bench instantiate it, and the ladder cell leaves its units out, so one netlist serves the schematic and the extracted view. `make layout` draws it into build/layout/core.gds: Magic's own sky130 generators write each device (layout/devices.tcl, with the sizes read from the cells' netlists), and layout/core.py places them at hand-written coordinates with gdstk. Each input quad is a common centroid (ABCD TT DCBA, each device split in two), each ladder string and each CR pair has dummies at its ends, and slice 14 is the mirror image of slice 15 about the vertical axis. Beyond its quad each comparator is its own mirror image about the corridor of its output spines, with the reset side's devices drawn mirrored. Wires are straight trunks on fixed layers. Interleaved halves of a pair lie mirrored about a middle track (the tail, or PHI_C), halves that stand apart share one track, and each reference spine runs between a shield spine of each hold net, the nearer one spaced to balance what the comparator's channel couples to it, so that a differential step of the hold nodes does not reach the reference. CR is drawn 25 fF smaller than CH/15 for its wiring, and the converter carries that estimate on the reference nets outside the core. The script packs trunks onto tracks by their spans and searches the corridors between devices for the spines, with no maze routing. The core measures 234.8 x 136.0 um.
 
 `signoff/core.toml` (kind analog) runs the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the decision bench on the extraction. The converter's configuration lists the core with its layout too, so every converter bench simulates comparators 14 and 15 from the extraction and the other thirteen from their schematics. `make picture` redraws doc/core_layout.png from the GDS with KLayout.
 
@@ -112,7 +111,7 @@ Run the main job, the whole converter's ramp at the typical corner in both range
 make ramp
 ```
 
-It prints a progress line at every eighth of each ramp. A ramp run takes about 36 minutes alone on one thread (scaled from a 16-clock run), and 45 to 55 minutes with eight runs at once.
+It prints a progress line at every eighth of each ramp. A ramp run took 17.6 minutes at most with eight runs at once in the run of the results above.
 
 Run the tests, which is what CI runs (pytest, then `signoff run` whole on signoff/gazflash.toml and signoff/core.toml, then the bench times):
 

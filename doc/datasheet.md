@@ -11,6 +11,7 @@ The IP has two parts that you connect together: the analog macro (cells/gazflash
 | Supply VDD | 1.71 to 1.89 V |
 | Temperature | -40 to 85 C |
 | Sampling clock CLK | 200 MHz, 50% duty cycle, the rising edge samples |
+| CLK drive | a sky130_fd_sc_hd__clkbuf_16 on VDD or stronger (89 ps from 20 to 80% at the CLK pin at ss); the decision time and the conversion timing hold for that drive |
 | Input common mode | 1.0 V |
 | REFP, REFN | 1.2578125 V and 0.7421875 V, each from a source of 5 ohm or less |
 | Input source | 50 ohm a side |
@@ -34,7 +35,7 @@ Comparator k trips at (k - 8) LSB + c LSB/4 of VINP - VINN, where c is its trim 
 | CLK | in | sampling clock |
 | RST_N | in | asynchronous reset, low active; calibration starts on its release |
 | RANGE | in | range select, asynchronous, 1 for 1.0 Vpp |
-| D[14:0] | out | thermometer word, D[k-1] is 1 when the input lies above threshold k |
+| D[14:0] | out | thermometer word, D[k-1] is 1 when the input lies above threshold k; each D drives one sky130_fd_sc_hd__inv_2 input and 20 fF of wire, the load for which the conversion timing holds |
 | BUSY | out | calibration running, D not valid |
 | CAL_ERR | out | sticky, a comparator kept an end code (-5 or +5 without a flip) |
 
@@ -42,14 +43,18 @@ The analog macro takes SELP[k][10:0], SELN[k][10:0] and their complements, CALSE
 
 ## Conversion timing
 
-| Time from the CLK rise | Event |
-|---|---|
-| 0 to 0.1 ns | the sampling switches and the reference switches open |
-| about 0.45 ns at ss | the comparators fire |
-| 2.0 ns at most | D has settled, at 7.8 mV of overdrive at ss, 1.71 V and -40 C (extracted core) |
-| 2.5 ns | the comparators reset and tracking starts |
+The times below are taken at VDD/2 from the CLK rise at the pin, with CLK from a sky130_fd_sc_hd__clkbuf_16 and each D loaded by one sky130_fd_sc_hd__inv_2 input and 20 fF of wire (decision bench and scratch runs of its deck, extracted core, commit ffb2d5f).
 
-D holds the decision of one sample until the next. Read it at the falling CLK edge that follows the rise, or later in the same cycle.
+| Time from the CLK rise, ff to ss | Event |
+|---|---|
+| 0.16 to 0.22 ns | the sampling switches open (PHI_M falls) |
+| 0.24 to 0.35 ns | the reference switches open (PHI_S falls) |
+| 0.47 to 0.68 ns | the comparators fire (PHI_C rises) |
+| 1.90 ns at most | D has settled, at 7.8 mV of overdrive at ss, 1.71 V and -40 C |
+| 0.08 to 0.13 ns after the CLK fall | the comparators reset (PHI_C falls) |
+| 0.24 to 0.39 ns after the CLK fall | the sampling switches start to track (PHI_M rises) |
+
+D holds the decision of one sample until the next. Read it at the falling CLK edge that follows the rise, or later in the same cycle. A falling D settles earlier than a rising one (1.72 ns at ss).
 
 ## Calibration
 
@@ -65,7 +70,7 @@ The logic launches CAL_EN, CAL_TRACK, CAL_FIRE, CALSEL and the select lines from
 
 ## Results
 
-Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 08df71e (`make test`, which runs `signoff run` on signoff/gazflash.toml and signoff/core.toml). Converter rows simulate comparators 14 and 15 with their selectors, samplers and ladder units from the extraction of the drawn core and the rest from the schematic. Model rows come from the real-number model, with every input simulated on transistors at the same corner and seed. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistance and capacitance) and ff (1.89 V, 85 C, low resistance and capacitance).
+Unless a row says otherwise, every figure comes from a signoff run on a clean clone of commit ffb2d5f (`signoff run` on signoff/gazflash.toml and signoff/core.toml, as `make test` runs them). Converter rows simulate comparators 14 and 15 with their selectors, samplers and ladder units from the extraction of the drawn core and the rest from the schematic. Model rows come from the real-number model, with every input simulated on transistors at the same corner and seed. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistance and capacitance) and ff (1.89 V, 85 C, low resistance and capacitance).
 
 ### Converter on transistors
 
@@ -73,37 +78,38 @@ Unless a row says otherwise, every figure comes from the clean-clone CI run of c
 |---|---|---|---|
 | Missing codes, code reversals | 256-clock ramp from 50 ohm, nominal trim, every corner, both ranges | 0, 0 | schematic with extracted core |
 | Threshold error at nominal trim | every corner, both ranges | 0.0625 to 0.25 LSB | schematic with extracted core |
-| Power, supply and references | tt, 200 MS/s, large and small range | 2.099 and 2.015 mW | schematic with extracted core |
-| Power with the logic idle | tt, large range, adding the flow's 0.218 mW | 2.32 mW | schematic with extracted core, and routed logic |
-| Offset sigma before trim | 20 seeds, every corner, small range | 4.41 to 4.46 mV | extracted slice |
+| Power, supply and references | tt, 200 MS/s, large and small range | 2.195 and 2.113 mW | schematic with extracted core |
+| Power with the logic idle | tt, large range, adding the flow's 0.218 mW | 2.41 mW | schematic with extracted core, and routed logic |
+| Offset sigma before trim, comparator 15 | 20 seeds, every corner, small range | 5.84 to 6.01 mV | extracted slice |
+| Offset sigma before trim, comparator 14 | the same runs | 5.15 to 5.72 mV | extracted slice |
 | Threshold residual after the best code | 20 seeds, every corner, small range | 0.122 LSB at most | extracted slice |
-| Decision time, CLK to D | ss, 1.71 V, -40 C, 7.8 mV overdrive | 1.987 ns (core alone 1.985 ns) | extracted core |
-| Threshold memory of the previous sample | comparator 15, every corner | 0.006 LSB | extracted core |
-| Tracking error, 97 MHz tone | every corner, small range, after a gain, offset and delay fit | 0.008 to 0.014 LSB | schematic |
+| Decision time, CLK to D | ss, 1.71 V, -40 C, 7.8 mV overdrive, slower of comparators 14 and 15, CLK from a sky130_fd_sc_hd__clkbuf_16, each D loaded by one sky130_fd_sc_hd__inv_2 input and 20 fF | 1.893 ns (core alone 1.898 ns) | extracted core |
+| Threshold memory of the previous sample | comparator 15, every corner | 0.006 to 0.014 LSB | extracted core |
+| Tracking error, 97 MHz tone | every corner, small range, after a gain, offset and delay fit | 0.008 to 0.013 LSB | schematic |
 | Bootstrap start-up | from empty capacitors, every corner | 2 cycles | schematic |
-| Largest switch device voltage | ff, full-scale 97 MHz tone, 10% overrange, 85 C and -40 C | 1.938 and 1.946 V | schematic |
-| Comparator 15's threshold from code -5 to +5 | tt, select lines written by the calibration RTL | 9.84 trim steps, rising | schematic with extracted core |
+| Largest sampling-switch device voltage | the sampling switches alone, ff, full-scale 97 MHz tone, 10% overrange, 85 C and -40 C | 1.938 and 1.946 V | schematic |
+| Comparator 15's threshold from code -5 to +5 | tt, select lines written by the calibration RTL | 9.76 trim steps, rising | schematic with extracted core |
 
 ### After calibration (model)
 
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
-| DNL, 95th percentile of the largest over 200 draws | small range, against the end-point step, every corner and seed | 0.243 to 0.262 LSB | 0.3 LSB |
-| INL, 95th percentile of the largest over 200 draws | small range, against the end-point line | 0.233 to 0.243 LSB | 0.4 LSB |
-| SNDR, lowest of 200 draws | small range, 97.07 MHz coherent tone, 0.99 of full scale | 25.51 to 25.64 dB | 23.5 dB |
-| Agreement with the extracted slice | comparators 14 and 15, at the code that the slice's first flip keeps | 0.001 to 0.032 LSB | 0.1 LSB |
-| Offset after calibration, small range | mean of 200 draws, seed 1, tt, ss and ff | -0.005, -0.010 and +0.036 LSB | stated |
-| Gain error after calibration, small range | the same | +1.14, +1.44 and +1.58% | stated |
-| Offset after calibration, large range | mean of 200 draws, seed 1, tt, ss and ff, with the small range's calibration term (`make model-ranges` on the model inputs of the same run) | +0.070, +0.069 and +0.085 LSB | stated |
-| Gain error after calibration, large range | the same | -0.06, +0.05 and +0.28% | stated |
-| Per-decision noise | estimate from .noise and the sampled kT/C, every corner | 0.71 to 1.03 mV | |
+| DNL, 95th percentile of the largest over 200 draws | small range, against the end-point step, every corner and seed | 0.248 to 0.268 LSB | 0.3 LSB |
+| INL, 95th percentile of the largest over 200 draws | small range, against the end-point line | 0.225 to 0.246 LSB | 0.4 LSB |
+| SNDR, lowest of 200 draws | small range, 97.07 MHz coherent tone, 0.99 of full scale | 25.47 to 25.63 dB | 23.5 dB |
+| Agreement with the extracted slice | comparators 14 and 15, at the code that the slice's first flip keeps | 0.000 to 0.012 LSB | 0.1 LSB |
+| Offset after calibration, small range | mean of 200 draws, seed 1, tt, ss and ff | -0.003, -0.022 and +0.027 LSB | stated |
+| Gain error after calibration, small range | the same | +1.07, +1.46 and +1.18% | stated |
+| Offset after calibration, large range | mean of 200 draws, seed 1, tt, ss and ff, with the small range's calibration term (`make model-ranges` on the model inputs of the same run) | +0.069, +0.060 and +0.085 LSB | stated |
+| Gain error after calibration, large range | the same | -0.02, +0.12 and +0.01% | stated |
+| Per-decision noise | estimate from .noise and the sampled kT/C, every corner | 0.68 to 0.97 mV | |
 | Trim codes kept | 1200 draws of 15 comparators over the corners | no end code | |
 
-The offset and gain error after calibration come from the calibration term and from the first flip, which leaves each threshold between 0 and one trim step above its tap. The term is the conversion threshold less the trip point that the calibration search sees through the replica path, both at code 0. The model bench measures it from decisions in the whole converter at comparators 1 and 15 at its own corner and seed (calterm bench, schematic with extracted core), and takes it as linear across the comparators; with mismatch it reads -6.8 to -8.8 mV at comparator 1 and -0.6 to +2.1 mV at comparator 15 over the corners and seeds of these runs. It is measured in the small range only, and the large range uses it too. Measured in the large range without mismatch (`make calterm-large`, schematic with extracted core, outside CI), comparator 1's term lies 5.1, 5.7 and 3.2 mV below the small range's at tt, ss and ff, and comparator 15's 0.0 mV below, 2.3 mV above and 0.4 mV below it. Taken as linear across the comparators, that would move the large range's offset by -0.041, -0.027 and -0.029 LSB and its gain error by +0.58, +0.91 and +0.31% at tt, ss and ff, so expect about +0.03, +0.04 and +0.06 LSB and +0.5, +1.0 and +0.6% in the large range (model figures corrected by those shifts, an estimate that also carries the term's numerical scatter of about 0.4 mV).
+The offset and gain error after calibration come from the calibration term and from the first flip, which leaves each threshold between 0 and one trim step above its tap. The term is the conversion threshold less the trip point that the calibration search sees through the replica path, both at code 0. The model bench measures it from decisions in the whole converter at comparators 1 and 15 at its own corner and seed (calterm bench, schematic with extracted core), and takes it as linear across the comparators; with mismatch it reads -6.7 to -8.8 mV at comparator 1 and -1.2 to +0.7 mV at comparator 15 over the corners and seeds of these runs. It is measured in the small range only, and the large range uses it too. Measured without mismatch in both ranges (`make calterm` and `make calterm-large` on commit ffb2d5f, schematic with extracted core, outside CI), comparator 1's term lies 5.1, 5.7 and 2.6 mV below the small range's at tt, ss and ff, and comparator 15's 0.4 mV below, 2.2 mV above and 1.1 mV below it. Taken as linear across the comparators, that would move the large range's offset by -0.044, -0.028 and -0.030 LSB and its gain error by +0.54, +0.91 and +0.17% at tt, ss and ff, so expect about +0.03, +0.03 and +0.06 LSB and +0.5, +1.0 and +0.2% in the large range (model figures corrected by those shifts, an estimate that also carries the term's numerical scatter of about 0.4 mV).
 
 ### Input common mode
 
-The comparators' thresholds move with the input common mode by up to 1.12 mV per mV (comparator 1 at ss, cm bench, schematic with extracted core), so a common-mode error of 2.8 mV moves comparator 1 or 15 by 0.1 LSB in the small range (3.6 mV at tt, 4.6 mV at ff). Keep the input common mode within that of 1.0 V, or calibrate again after it moves.
+The comparators' thresholds move with the input common mode by up to 1.09 mV per mV (comparator 1 at ss, cm bench, schematic with extracted core), so a common-mode error of 2.9 mV moves comparator 1 or 15 by 0.1 LSB in the small range (3.7 mV at tt, 4.8 mV at ff). Keep the input common mode within that of 1.0 V, or calibrate again after it moves.
 
 ### Calibration logic
 
@@ -124,21 +130,21 @@ These figures are below their lines and stand in the project's pending list with
 
 | Figure | Value | Line |
 |---|---|---|
-| Common-mode sensitivity | 0.68 to 1.12 mV/mV | 0.05 mV/mV |
-| Calibration path against the 50 ohm path, differential | 0.054 LSB (ss, comparator 1) | 0.05 LSB |
-| Calibration path against the 50 ohm path, common mode | 7.6 mV (ff, comparator 1) | 1.3 mV |
-| Comparator noise after the majority of 10 | 0.0110 LSB at tt | 0.01 LSB |
+| Offset sigma before trim, stretch goal | 5.84 to 6.01 mV at comparator 15, 5.15 to 5.72 mV at comparator 14 | 5 mV |
+| Common-mode sensitivity | 0.66 to 1.09 mV/mV | 0.05 mV/mV |
+| Calibration path against the 50 ohm path, common mode | 7.5 mV (ff, comparator 1) | 1.3 mV |
+| Comparator noise after the majority of 10 | 0.0105 LSB at tt | 0.01 LSB |
 | Logic power with BUSY low | 0.218 mW | 0.05 mW |
 
 ## Curves
 
 ![Ramp transfer](ramp_transfer.png)
 
-The ramp transfer at tt in both ranges, 256 clocks from 50 ohm at nominal trim (schematic with extracted core, clean-clone CI run of commit 264ad04, which read every figure as the run of 7376b52).
+The ramp transfer at tt in both ranges, 256 clocks from 50 ohm at nominal trim (schematic with extracted core, clean-clone signoff run of commit ffb2d5f).
 
 ![DNL and INL after calibration](model_dnl_inl.png)
 
-DNL and INL after calibration over 200 draws at ss, seed 1 (model, clean-clone CI run of commit 08df71e, as are the next two plots).
+DNL and INL after calibration over 200 draws at ss, seed 1 (model, clean-clone signoff run of commit ffb2d5f, as are the next two plots).
 
 ![Spectrum](model_spectrum.png)
 
@@ -152,8 +158,8 @@ Comparator offsets before calibration and threshold errors after it, 200 draws a
 
 ![Drawn core](core_layout.png)
 
-The drawn core holds comparators 14 and 15 with their tap selectors, reference samplers and the 28 ladder units between T(+-19) and T(+-33), and measures 213.1 x 136.0 um. The calibration logic, routed by the kit's stock OpenROAD flow, holds 1406 cells on 12,373 um2.
+The drawn core holds comparators 14 and 15 with their tap selectors, reference samplers and the 28 ladder units between T(+-19) and T(+-33), and measures 234.8 x 136.0 um. The calibration logic, routed by the kit's stock OpenROAD flow, holds 1406 cells on 12,373 um2.
 
 ## Limits of this data
 
-The model draws each comparator's offset from the spread of ten schematic comparator instances and leaves out the systematic offset of about +4 to +10 mV that the slice shows at comparators 14 and 15, which calibration removes while it stays within the trim reach. It takes its decision times from schematic comparators (1.39 ns at 7.8 mV at ss, where the extracted core reads 1.987 ns), its tracking residual from ten samples of the tone, and not the sampling path's gain loss at 97 MHz. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis. The large range uses the small range's calibration term, code gains and noise in mV. The replica switch pair's device voltages during calibration and the boosted PHI_S driver at ff have no bench.
+The model draws each comparator's offset from the spread of ten schematic comparator instances and leaves out the systematic offset of about -1 to +4 mV that the slice shows at comparators 14 and 15, which calibration removes while it stays within the trim reach. It takes its decision times from schematic comparators (1.34 ns at 7.8 mV at ss from the CLK rise at the clock generator, where the extracted core in the decision bench reads 1.893 ns), its tracking residual from ten samples of the tone, and not the sampling path's gain loss at 97 MHz. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis. The large range uses the small range's calibration term, code gains and noise in mV. No bench checks device voltages outside the sampling switches: the replica switch pair during calibration, the boosted PHI_S driver, the comparators and clock_gen have none.

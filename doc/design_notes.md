@@ -117,7 +117,7 @@ Fix: the direct search fires once in a slot that is not judged before its first 
 
 ## Comparator noise over its line (open)
 The model_noise bench puts the per-decision noise at 0.888 mV at tt (0.826 mV from the comparator over its 249 ps integration window, 0.325 mV sampled on CH and CR), which spreads the first flip's trip point under the majority of 10 by 0.0110 LSB, against the plan's 0.01 LSB line for that term. It reads 0.009 LSB at ss. The input quad's devices at L = 0.75 um have little gm for their current, and two other choices of window and frequency range in the .noise estimate did not bring it under the line.
-Fix: not made. A wider input quad would lower the noise, but decision_time has 13 ps of margin at ss on the extraction (design review R5-6), so the comparator is left as it is. The own row model_noise_term stands in the pending list with its figure. The model carries the measured noise, and its DNL and SNDR rows include it.
+Fix: not made. A wider input quad would lower the noise, but it would load the hold nodes and PHI_C and slow the decision, whose row holds by about 0.1 ns at ss with a standard-cell clock driver (entry "Decision time with a standard-cell clock driver"), so the quad is left as it is. On commit ffb2d5f the bench reads 0.777 mV from the comparator over a 288 ps window and 0.0105 LSB at tt. The own row model_noise_term stands in the pending list with its figure. The model carries the measured noise, and its DNL and SNDR rows include it.
 
 ## Track term blind to a sampling-switch fault
 The first planted fault aimed at a model figure made the bootstrap switch's sampling device 1.2 um wide instead of 12 um, against a row on the model's track term at tt. In scratch runs of that bench the held amplitude of the 97 MHz tone fell from 0.247 to 0.142 V, but the track term read 0.0056 LSB against 0.0039 LSB, because the term is taken after a gain, offset and delay fit, which absorbs a slower but still linear switch. A boost capacitor 4 or 2.5 um wide instead of 10 um read 0.0039 and 0.0028 LSB, and 1 um wide left a gain of 0.15, which stops the fit.
@@ -170,7 +170,7 @@ Each term lies within 0.4 mV of the earlier run and inside the range that the di
 
 The calibration search at 3e-4 is good to about 0.4 mV. The CI run of commit 08df71e simulates the same circuit as the runs of 4dd3017's working tree, but with RANGE_SYNC held by a 0 V source instead of ground and the window as parameters. Its terms differ from theirs by up to 0.39 mV (comparator 15 at ss, seed 2), 0.28 mV (comparator 1 at tt, seed 2) and 0.10 mV or less elsewhere, because the timestep path changes. Near a trim-step boundary, such a difference moves a few first flips by a code, and it moved the model's DNL at ss, seed 1 from 0.256 to 0.262 LSB.
 
-The cost is run time. A calterm run takes about 11 minutes at ss with eight runs at once, and a model run took 29.8 minutes against its 12-minute ceiling (eight model runs at ss at once, of which 22.6 minutes in the two calterm runs and 4.2 in the other transistor simulations). That stands in the run_time entry of the pending list. The model bench measures the term in the small range only, and the model applies it in the large range too. In the large range without mismatch, with the window at 6 mV above the conversion threshold and 16 mV each way (`make calterm-large` on the working tree of commit 4dd3017, build/calterm_large), the terms read -11.91 and -0.25 mV at comparators 1 and 15 at tt, -13.80 and +1.60 mV at ss and -9.74 and +1.27 mV at ff, brackets 0.45 to 0.56 mV. Comparator 1's term is thus 3.2 to 5.7 mV lower than in the small range, which would move the large range's calibrated offset by -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9%; the datasheet states those shifts, and the key calibration_term stays in the pending list for the large range.
+The cost is run time. A calterm run takes about 11 minutes at ss with eight runs at once, and a model run took 29.8 minutes against its 12-minute ceiling (eight model runs at ss at once, of which 22.6 minutes in the two calterm runs and 4.2 in the other transistor simulations). That stands in the run_time entry of the pending list. The model bench measures the term in the small range only, and the model applies it in the large range too. In the large range without mismatch, with the window at 6 mV above the conversion threshold and 16 mV each way (`make calterm-large` on the working tree of commit 4dd3017, build/calterm_large), the terms read -11.91 and -0.25 mV at comparators 1 and 15 at tt, -13.80 and +1.60 mV at ss and -9.74 and +1.27 mV at ff, brackets 0.45 to 0.56 mV. Comparator 1's term is thus 3.2 to 5.7 mV lower than in the small range, which would move the large range's calibrated offset by -0.03 to -0.04 LSB and its gain error by +0.3 to +0.9%. On commit ffb2d5f, after the SR latch was widened, `make calterm` and `make calterm-large` read -6.83, -8.14 and -6.57 mV at comparator 1 and -0.84, -1.01 and +0.79 mV at comparator 15 in the small range at tt, ss and ff, and -11.90, -13.83 and -9.16 mV and -1.22, +1.22 and -0.33 mV in the large range (brackets 0.28 to 0.56 mV), so the shifts read -0.044, -0.028 and -0.030 LSB and +0.54, +0.91 and +0.17%. The datasheet states those shifts, and the key calibration_term stays in the pending list for the large range.
 
 ## Select lines held to a half cycle in the flow
 The first flow run of the calibration logic missed setup by 0.962 ns at the slow corner (ss, -40 C, 1.76 V, with a 5% derate). The constraints held every output to the rising edge that follows its falling-edge launch, and the select lines leave the code flops through the clock gate and its tree (about 1.2 ns), the flop (0.9 ns) and two decode gates. The analog macro reads CAL_EN and CAL_FIRE while CLK is high, so those two, CAL_TRACK, BUSY and CAL_ERR keep the half-cycle requirement. A comparator's selectors and reference samplers get at least five tracking cycles after its code changes before it fires again, and CALSEL changes only as a new comparator starts its 64 cycles of tracking.
@@ -183,3 +183,21 @@ Fix: not made. Clocking the reset synchroniser from the gated tree, which reset 
 ## Codes read as BUSY falls
 A test of the model that compares the kept codes with the first-flip rule failed at comparator 15 once the calibration logic took its final form: the model read +1 where the equations keep 0. The logic steps a code before its last decision is read and takes it back on a flip, and for the last comparator that happens at the very edge where BUSY falls, so the testbench read the code a delta before it settled. In the circuit the select lines settle up to 3.5 ns after that edge, and the first conversion after it samples with the sampling switches barely tracking.
 Fix: the model's testbench reads the codes, and the datasheet declares D valid, from the second rising edge after BUSY falls. The logic bench counts BUSY as the plan does, 17,526 cycles at most.
+
+## Decision time with a standard-cell clock driver
+The decision bench drove CLK from an ideal pulse through 50 ohm, a 30 ps edge at the pin, and timed comparator 15 alone, which read 1.987 ns at ss on the extraction. With CLK from a sky130_fd_sc_hd__clkbuf_16 (89 ps from 20 to 80% at the pin at ss) and comparator 14 timed as well, the same bench read 2.004 and 2.015 ns at comparators 15 and 14, against the 2.0 ns row. Node crossings of that run at ss put PHI_C 0.68 ns after the CLK pin, the output node (outn) 0.58 ns later, the set inverter 0.24 ns and QB 0.12 ns after that, and then the NOR latch's series pull-up took 0.39 ns to charge D. Falling decisions took 1.70 ns, because the latch's pull-down drives D directly.
+Attempts, each on a copy of the extracted core with the devices changed in its netlist and new nodes given about 2 fF of wiring, at ss (scratch runs):
+- an output inverter, D = NOT(QB): 1.75 ns rising, but 2.03 ns falling, because the slow series pull-up then charges QB;
+- a non-inverting buffer of two inverters after Q: 2.07 ns rising;
+- the latch and its input inverters widened, with the topology unchanged: pull-ups of 4 um read 1.90 ns rising with the inverters as they were, 1.80 ns with the inverters (1/2 um) and pull-downs twice as wide (1.67 ns falling), and pull-ups of 6 um 1.76 to 1.79 ns.
+
+The fourth, drawn (commit 6a6afb6), read 1.861 ns at ss, but its signoff run read a memory of 0.038 LSB at ss against the 0.03 LSB row (0.006 before). At the same input, the held input less the reference pair differed by only 0.36 mV between a previous sample at -8 and at +8 LSB, while the thresholds differed by 1.19 mV, so most of it came from the comparator. Near the trip point both outputs hover undecided, both inverters turn partly on, and the wider pull-downs on set and rst pull whichever latch node is high, which couples back into the comparator (0.92 fF from D14 to xa, 0.33 fF from DB14). The old sizes on the new layout read 0.026 LSB and the new sizes on the old layout 0.030 LSB. Memory at ss on copies of that extraction, with the rising decision:
+- pull-downs on set and rst back at 1 um: 0.010 LSB, 1.915 ns; at 1.5 um: 0.010 LSB, 1.880 ns;
+- inverters at Wn = Wp = 2 um: 0.006 LSB, 1.884 ns; at 1.5/1.5 um 0.010 LSB and 1.907 ns, at 2/1.5 um 0.014 LSB and 1.916 ns, at 2.5/2 um 0.006 LSB and 1.902 ns.
+
+Fix: the latch's pull-ups are 4 um in two fingers and its pull-downs 2 um, and the set and rst inverters are 2/2 um, whose low switching point keeps them off while the outputs are undecided. The core draws each pull-up as two 2 um devices side by side, so the comparator row keeps its height and the core grows to 234.8 x 136.0 um. On the extraction of commit ffb2d5f the bench reads 1.893 ns at ss in the converter's signoff run and 1.898 ns in the core's (clean-clone signoff runs), 1.613 ns at tt and 1.432 ns at ff (`signoff sim`), the slower comparator being 14 at every corner, and falling decisions take 1.70 and 1.72 ns at ss (scratch). The memory bench reads 0.010, 0.006 and 0.014 LSB at tt, ss and ff, and the converter's power at tt in the large range rose from 2.099 to 2.195 mW. A decision with Q toggling takes 0.319 pJ at tt in the comparator_decision bench, against 0.254 pJ before and the plan's 0.25 pJ line. CLK to PHI_C is unchanged: 0.68, 0.54 and 0.47 ns at ss, tt and ff, where the plan counted on about 0.45 ns at ss.
+
+## Offset spread after the SR latch change
+In the clean-clone signoff run of commit ffb2d5f the slice bench reads comparator 15's offset spread over 20 seeds at 5.98, 5.84 and 6.01 mV at tt, ss and ff, against 4.41 to 4.46 mV before the SR latch and its set and rst inverters were widened, and comparator 14's at 5.35, 5.72 and 5.15 mV. The offset_sigma row reads comparator 15 alone and holds its 8 mV line; the 5 mV stretch row is missed at both comparators.
+Cause, read from the per-seed offsets at tt of that run and of a scratch `signoff sim` of the slice bench on commit 7701fb8 with the same seeds: comparator 15 moved from 4.41 to 5.98 mV and comparator 14 from 5.59 to 5.35 mV (5.03 to 5.68 mV for both together, each about its own mean), while the means fell from +6.3 to +1.6 mV and from +8.3 to +2.5 mV. The per-seed offsets of the two runs correlate by 0.55 at comparator 15 and 0.14 at comparator 14, so the new devices of the extracted core gave most devices another mismatch draw for the same seed, and a sigma taken from 20 draws has a standard error of about 16%. The ten schematic instances of the model_offset bench read 5.85 mV at seed 1, against 5.75 mV before. These runs do not separate the new draw from a change of the circuit's spread; the fall of the mean by about 5 mV at both comparators is systematic, and calibration removes it.
+Fix: none made. The offset_sigma_stretch entry of the pending list carries the stretch row with both comparators' figures.
