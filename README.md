@@ -39,7 +39,7 @@ Every figure below comes from a signoff run on a clean clone of commit ffb2d5f (
 | power | at most 3 mW | 2.195 mW | tt, large range (2.113 mW small) | schematic with extracted core | met |
 | bootstrap_startup | at most 4 cycles | 2 cycles | every corner | schematic | met |
 | offset_sigma | at most 8 mV | 6.01 mV | comparator 15, ff, 20 seeds (5.84 to 6.01 over the corners; comparator 14, which the row does not read, 5.15 to 5.72) | extracted core | met |
-| offset_sigma_stretch | at most 5 mV | 6.01 mV | comparator 15, ff, 20 seeds (comparator 14 5.15 to 5.72) | extracted core | stretch, not met (pending list) |
+| offset_sigma_stretch | at most 5 mV | 6.01 mV | comparator 15, ff, 20 seeds (comparator 14 5.15 to 5.72; over seeds 1 to 60 at tt, 5.10 and 5.30 at 15 and 14, scratch `signoff sim`) | extracted core | stretch, not met (pending list) |
 | trim_residual | at most 0.3 LSB | 0.122 LSB | ff, 60 seeds over the corners | extracted core | met |
 | decision_time | at most 2.0 ns | 1.893 ns | ss, from the CLK pin, slower of comparators 14 and 15 (14), CLK from a sky130_fd_sc_hd__clkbuf_16, each D loaded by one sky130_fd_sc_hd__inv_2 input and 20 fF | extracted core | met |
 | core_decision_time | at most 2.0 ns | 1.898 ns | the same, signoff/core.toml | extracted core | met |
@@ -51,7 +51,7 @@ Every figure below comes from a signoff run on a clean clone of commit ffb2d5f (
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL with the model | met |
 | flow_violations | 0 | 0 | routed | OpenROAD flow, sky130_fd_sc_hd | met |
 | flow_setup_slack, flow_hold_slack | at least 0 | +0.061 and +0.108 ns | slow and fast corners, 5% derate | OpenROAD flow | met |
-| threshold_error (own) | at most 0.25 LSB | 0.25 LSB | ff, large range (0.0625 to 0.25) | schematic with extracted core | met |
+| threshold_error (own) | at most 0.25 LSB | 0.25 LSB | ff, large range (0.125 to 0.25) | schematic with extracted core | met |
 | memory (own) | at most 0.03 LSB | 0.014 LSB | ff (0.006 to 0.014) | extracted core | met |
 | stress_device_voltage (own) | at most 1.95 V | 1.938 V | sampling switches alone, ff | schematic | met |
 | stress_device_voltage_cold (own) | at most 1.95 V | 1.946 V | sampling switches alone, ff, -40 C | schematic | met |

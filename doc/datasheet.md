@@ -77,11 +77,12 @@ Unless a row says otherwise, every figure comes from a signoff run on a clean cl
 | Figure | Condition | Value | Source |
 |---|---|---|---|
 | Missing codes, code reversals | 256-clock ramp from 50 ohm, nominal trim, every corner, both ranges | 0, 0 | schematic with extracted core |
-| Threshold error at nominal trim | every corner, both ranges | 0.0625 to 0.25 LSB | schematic with extracted core |
+| Threshold error at nominal trim | every corner, both ranges | 0.125 to 0.25 LSB | schematic with extracted core |
 | Power, supply and references | tt, 200 MS/s, large and small range | 2.195 and 2.113 mW | schematic with extracted core |
 | Power with the logic idle | tt, large range, adding the flow's 0.218 mW | 2.41 mW | schematic with extracted core, and routed logic |
 | Offset sigma before trim, comparator 15 | 20 seeds, every corner, small range | 5.84 to 6.01 mV | extracted slice |
 | Offset sigma before trim, comparator 14 | the same runs | 5.15 to 5.72 mV | extracted slice |
+| Offset sigma before trim, 60 seeds | tt, small range, comparators 15 and 14 (`signoff sim` of the slice bench on seeds 1 to 60) | 5.10 and 5.30 mV | extracted slice |
 | Threshold residual after the best code | 20 seeds, every corner, small range | 0.122 LSB at most | extracted slice |
 | Decision time, CLK to D | ss, 1.71 V, -40 C, 7.8 mV overdrive, slower of comparators 14 and 15, CLK from a sky130_fd_sc_hd__clkbuf_16, each D loaded by one sky130_fd_sc_hd__inv_2 input and 20 fF | 1.893 ns (core alone 1.898 ns) | extracted core |
 | Threshold memory of the previous sample | comparator 15, every corner | 0.006 to 0.014 LSB | extracted core |

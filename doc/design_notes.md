@@ -199,5 +199,5 @@ Fix: the latch's pull-ups are 4 um in two fingers and its pull-downs 2 um, and t
 
 ## Offset spread after the SR latch change
 In the clean-clone signoff run of commit ffb2d5f the slice bench reads comparator 15's offset spread over 20 seeds at 5.98, 5.84 and 6.01 mV at tt, ss and ff, against 4.41 to 4.46 mV before the SR latch and its set and rst inverters were widened, and comparator 14's at 5.35, 5.72 and 5.15 mV. The offset_sigma row reads comparator 15 alone and holds its 8 mV line; the 5 mV stretch row is missed at both comparators.
-Cause, read from the per-seed offsets at tt of that run and of a scratch `signoff sim` of the slice bench on commit 7701fb8 with the same seeds: comparator 15 moved from 4.41 to 5.98 mV and comparator 14 from 5.59 to 5.35 mV (5.03 to 5.68 mV for both together, each about its own mean), while the means fell from +6.3 to +1.6 mV and from +8.3 to +2.5 mV. The per-seed offsets of the two runs correlate by 0.55 at comparator 15 and 0.14 at comparator 14, so the new devices of the extracted core gave most devices another mismatch draw for the same seed, and a sigma taken from 20 draws has a standard error of about 16%. The ten schematic instances of the model_offset bench read 5.85 mV at seed 1, against 5.75 mV before. These runs do not separate the new draw from a change of the circuit's spread; the fall of the mean by about 5 mV at both comparators is systematic, and calibration removes it.
+Cause: the draw, not the circuit. Scratch `signoff sim` runs of the slice bench at tt on seeds 1 to 60, on commit 7701fb8 and on commit ffb2d5f, read 6.01 and 7.46 mV before the change and 5.10 and 5.30 mV after it at comparators 15 and 14; seeds 1 to 20 of the same runs give the 4.41 and 5.59 mV of before and the 5.98 and 5.35 mV of after. The per-seed offsets of the two circuits correlate by 0.00 at comparator 15 and 0.11 at comparator 14 over the 60 seeds, so the extracted core's new devices give every device another mismatch draw for the same seed, and a sigma from 20 draws has a standard error of about 16%. The mean offsets fell from +4.0 to +1.8 mV at comparator 15 and from +6.8 to +1.5 mV at comparator 14 over the 60 seeds, a systematic shift that calibration removes. The ten schematic instances of the model_offset bench read 5.85 mV at seed 1, against 5.75 mV before.
 Fix: none made. The offset_sigma_stretch entry of the pending list carries the stretch row with both comparators' figures.
