@@ -91,7 +91,7 @@ Each bench was timed in the same clean-clone run, one ngspice thread a run, with
 | logic | 1 | 0.2 min | 2 min |
 | model_noise | 1 | under 0.1 min | 2 min |
 
-The runs took 221.2 CPU-minutes in all, against the plan's 300, and the bench runs 31.0 minutes of wall time, against the aim of 30. A model run spends about 9 minutes in its two calterm runs, which measure the calibration term from decisions, about 1.5 in its other transistor simulations and 2 to 3 in the model, where the calibration logic costs about 27 us a cycle in Icarus; it is over its 12-minute ceiling, and the run_time entry of the pending list carries it. The clean-clone CI run of commit 08df71e took 542.9 CPU-minutes on the same benches apart from the decision deck, with a ramp run at 37.8 minutes and a model run at 31.5, so this machine's speed has differed by about two between runs, and at the slower speed the ramp and model runs are well over their ceilings. The design notes say why the ramp's simulator settings stay as they are.
+The runs took 221.2 CPU-minutes in all, against the plan's 300, and the bench runs 31.0 minutes of wall time, against the aim of 30. A model run spends about 9 minutes in its two calterm runs, which measure the calibration term from decisions, about 1.5 in its other transistor simulations and 2 to 3 in the model, where the calibration logic costs about 27 us a cycle in Icarus; it is over its 12-minute ceiling, and the run_time entry of the pending list carries it. The clean-clone CI run of commit 08df71e took 542.9 CPU-minutes on the same benches apart from the decision deck, with a ramp run at 37.8 minutes and a model run at 31.5, so this machine's speed has differed by about two between runs, and at the slower speed the ramp and model runs are well over their ceilings. The clean-clone CI run of commit 003dc5e, with the same circuits, took 286.8 CPU-minutes and 39.8 minutes of bench wall time (40 minutes for the whole `.ci/run`), with a ramp run at 21.9 minutes against 20, a model run at 16.4 and cm at 2.7 against 2. The design notes say why the ramp's simulator settings stay as they are.
 
 ## Drawn core
 

@@ -127,7 +127,7 @@ The slow library is ss, -40 C at 1.76 V, the nearest that the kit has to the 1.7
 
 ### Not met
 
-These figures are below their lines and stand in the project's pending list with their reasons:
+These figures miss their lines and stand in the project's pending list with their reasons:
 
 | Figure | Value | Line |
 |---|---|---|
